@@ -1,0 +1,47 @@
+Ustab ring-down of the biquad with its bias, phases and comparator load
+.include ../ip/biquad.sp
+.include ../ip/bias.sp
+.include ../ip/phase_generator.sp
+.include ../ip/comparator.sp
+
+* the ring at out is a few mV on a 0.6 V bias, and reltol 1e-4 moved Q by half
+.options reltol=1e-6 vntol=1e-8
+
+.param period=5u kick=0.35 release_request={8.25*period} kick_start={12*period}
+
+* supplies and references
+vdd vdd 0 {vdd}
+viref_supply iref_supply 0 {vdd}
+iref iref_supply iref 1u
+vcm_source vcm_source 0 {vdd/2}
+rcm vcm_source vcm 10k
+vth_source vth_source 0 {vdd/2+0.03}
+rth vth_source vth 10k
+
+* clock and reset
+vclk clk_source 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
+rclk clk_source clk 1k
+vrst rst_source 0 pwl(0 0 {release_request} 0 {release_request+5n} {vdd})
+rrst rst_source rst_n 1k
+
+* one-cycle kick
+vin_source vin_source 0 pwl(0 {vdd/2} {kick_start} {vdd/2} {kick_start+5n} {vdd/2+kick}
++ {kick_start+period} {vdd/2+kick} {kick_start+period+5n} {vdd/2})
+rin vin_source vin 1k
+
+* circuit
+xbias iref vbn vdd 0 bias
+xphase clk rst_n ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb phc clr clrb clrd clrdb vdd 0 phase_generator
+xcore vin vcm vbn ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb clr clrb clrd clrdb out v1 vdd 0 biquad
+xcomparator out vth phc hit vdd 0 comparator
+cload out 0 0.5p
+
+.tran 20n {240*period}
+.save v(clk) v(clr) v(vin_source) v(out) v(v1)
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata ringdown.txt v(clk) v(clr) v(vin_source) v(out) v(v1)
+.endc
+.end

@@ -1,0 +1,39 @@
+.subckt comparator inp inn clk hit vdd vss
+
+* threshold decoupling
+* 1 pF against the kickback of the input pair, because inn is fed through 10 kOhm
+xdecouple inn vss cap_cmim w=25.8u l=25.8u
+
+* input pair
+* 8 um x 1 um each for about 2 mV sigma of offset between the pair
+xinp left inp tail vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xinn right inn tail vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* clocked tail
+* a weak tail stretches the kickback of the pair over tens of ns, much longer than the
+* 10 kOhm source time constants, so both inputs recover alike whatever their capacitance
+xtail tail clk vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* cross-coupled latch
+* outn falls first when inp is above inn
+xlatchnl outn outp left vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlatchnr outp outn right vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlatchpl outn outp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlatchpr outp outn vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* precharge
+xprechargel outn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xprecharger outp clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xprechargeil left clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xprechargeir right clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* output latch
+* the buffers see the same state at every evaluation, so the latch state cannot load one
+* side of the comparator more than the other
+xsetbuffer set outn vdd vss sg13g2_inv_1
+xresetbuffer reset outp vdd vss sg13g2_inv_1
+xheld held reset heldb vdd vss sg13g2_nor2_1
+xheldb heldb set held vdd vss sg13g2_nor2_1
+xhit hit heldb vdd vss sg13g2_inv_1
+xspare spare held vdd vss sg13g2_inv_1
+.ends comparator

@@ -1,0 +1,61 @@
+.subckt ota inp inn out vbn vdd vss
+
+* input pair
+* Each side is self-cascoded. The long bottom device sets gm in weak inversion (L = 2 um for matching),
+* and the wide top device on the same gate holds its drain about 2 kT/q up. A single sg13_lv nmos gives
+* gm*ro of only 30 to 50 at 0.3 V, almost whatever its length, and the stack adds about 10 dB of gain.
+xm1a x1 inn tail vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm1b mirror inn x1 vss sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xm2a x2 inp tail vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm2b first inp x2 vss sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+
+* mirror load
+* weak inversion, so the mirror node stays 0.4 V above the tail at ss_cold
+xm3 mirror mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm4 first mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* second stage
+* five copies of the load device, at its current density for no systematic offset, in weak inversion
+* for swing
+xm6a out first vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm6b out first vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm6c out first vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm6d out first vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm6e out first vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* tail, two units of the bias reference
+* The units are self-cascoded like the reference in bias, so 1 uA and 2.5 uA hold within 2% at every
+* corner. The narrow long bottom device keeps vbn above 0.2 V at ff_hot.
+xmt1a tail_x vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmt2a tail_x vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmt1b tail vbn tail_x vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmt2b tail vbn tail_x vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* second stage sink, five units
+xms1a sink_x vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms2a sink_x vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms3a sink_x vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms4a sink_x vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms5a sink_x vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms1b out vbn sink_x vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xms2b out vbn sink_x vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xms3b out vbn sink_x vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xms4b out vbn sink_x vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xms5b out vbn sink_x vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* miller compensation
+* 1 pF sets the unity-gain bandwidth near 2 MHz with gm1 at 0.5 uA. The top plate is on the
+* first stage output, and the resistor sits on the output side, where its substrate capacitance
+* does little harm. 1.4 mm of rsil is 19 kOhm, about 1.2/gm6 at tt and above 1/gm6 at every corner,
+* so the zero stays in the left half-plane. rsil's temperature coefficient follows 1/gm6, which is
+* proportional to absolute temperature in weak inversion.
+xcc first comp cap_cmim w=25u l=26u
+xrz comp out vss rsil w=0.5u l=1400u b=0
+
+* wire loads
+xw_tail tail vss cparasitic c=3f
+xw_mirror mirror vss cparasitic c=3f
+xw_first first vss cparasitic c=5f
+xw_comp comp vss cparasitic c=3f
+xw_out out vss cparasitic c=5f
+.ends ota

@@ -1,0 +1,162 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ustab import solver
+
+ROOT = Path(__file__).resolve().parents[1]
+FS_HZ = 200e3
+
+
+def run_solver(*arguments):
+    return subprocess.run([sys.executable, "-m", "ustab.solver", *arguments], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
+
+
+# paper's section 5, equation (16)
+def test_paper_coefficients_to_printed_digits():
+    coefficients = solver.pole_placement(50, 20, 0, places=6)
+    assert f"{coefficients['kz']:.6f}" == "0.006187"
+    assert f"{coefficients['alpha']:.6f}" == "1.896155"
+    assert f"{coefficients['beta']:.6f}" == "0.993736"
+
+
+# paper's Table 1 at Ks = 10 dB
+def test_table1_minimum_ratios_to_printed_digits():
+    coefficients = solver.pole_placement(50, 20, 10, places=6)
+    fleischer, fleischer_groups = solver.fleischer_laker(coefficients)
+    first, first_groups = solver.structure_1(coefficients)
+    assert f"{min(v for v in fleischer.values() if v > 0):.6f}" == "0.006303"
+    assert f"{min(v for v in first.values() if v > 0):.6f}" == "0.020084"
+    assert solver.total_capacitance(first_groups) == pytest.approx(57.89, abs=0.01)
+    assert solver.total_capacitance(fleischer_groups) == pytest.approx(180.36, abs=0.05)
+
+
+def test_exact_placement_differs_from_six_places():
+    exact = solver.pole_placement(50, 20, 0)
+    assert f"{exact['alpha']:.6f}" == "1.896156"
+    assert exact["beta"] == pytest.approx(math.exp(-2 * math.pi / 20 / 50), rel=1e-12)
+
+
+def test_cli_prints_reference_numbers():
+    result = run_solver()
+    assert result.returncode == 0, result.stderr
+    for number in ("0.006187", "1.896155", "0.993736", "0.006303", "0.020084"):
+        assert number in result.stdout
+    assert "Fleischer-Laker" in result.stdout and "structure 3" in result.stdout
+
+
+def test_design_meets_pole_placement():
+    alphas = solver.design()
+    nominal = solver.response(alphas)
+    assert nominal.q == pytest.approx(50, rel=1e-6)
+    assert nominal.f0_hz == pytest.approx(FS_HZ / 20, rel=1e-6)
+    assert nominal.peak_gain_db == pytest.approx(0, abs=1e-4)
+
+
+def test_design_sits_near_trade_off_point():
+    alphas = solver.design()
+    assert alphas["max_sq_table2"] == pytest.approx(16.57, abs=0.01)
+    assert 14 < alphas["total_capacitance"] < 16
+    assert alphas["alpha2"] == alphas["alpha3"]
+    assert 0 < alphas["delta"] < 0.01
+    assert alphas["delta"] == pytest.approx(alphas["alpha2"] - alphas["alpha5"])
+
+
+def test_design_equations_hold():
+    alphas = solver.design()
+    coefficients = solver.pole_placement(50, 20, 0)
+    a1, a2, a3, a4, a5, a6 = (alphas[f"alpha{index}"] for index in range(1, 7))
+    assert (a2 - a5) / (1 + a2) == pytest.approx(coefficients["epsilon"], rel=1e-9)
+    assert a1 * a3 / (1 + a2) == pytest.approx(coefficients["sigma"], rel=1e-9)
+    assert (a4 - a3 * a6) / (1 + a2) == pytest.approx(coefficients["kz"], rel=1e-9)
+
+
+# an earlier ratio set, known to give Q 49.9, f0 fs/19.999 and +0.02 dB
+def test_response_of_first_solution():
+    first = {"alpha1": 0.9477, "alpha2": 0.1148, "alpha3": 0.1148, "alpha4": 0.1159, "alpha5": 0.1078,
+             "alpha6": 0.9492}
+    result = solver.response(first)
+    assert round(result.q, 1) == 49.9
+    assert round(FS_HZ / result.f0_hz, 3) == pytest.approx(19.999, abs=0.0015)
+    assert round(result.peak_gain_db, 2) == 0.02
+
+
+def test_response_tracks_q_and_sign():
+    half = solver.fleischer_laker(solver.pole_placement(25, 20, 0))[0]
+    assert solver.response(half).q == pytest.approx(25, rel=1e-6)
+
+    growing = dict(solver.design(), alpha5=solver.design()["alpha2"] + 0.007)
+    assert solver.response(growing).q < 0
+
+
+def test_attenuation_at_half_f0():
+    attenuation = -solver.magnitude_db(solver.design(), FS_HZ / 40)
+    assert attenuation == pytest.approx(37.5, abs=0.1)
+
+
+def test_capacitor_geometry():
+    table = solver.capacitor_table(33.0)
+    assert [entry.name for entry in table] == ["C_A", "alpha1", "alpha6", "C_B", "alpha23", "delta", "alpha4", "alpha5"]
+    for entry in table:
+        assert entry.unit_w_um == entry.unit_l_um
+        value = entry.units * (1.5 * entry.unit_w_um ** 2 + 0.04 * 4 * entry.unit_w_um)
+        if entry.trim_w_um is not None:
+            assert min(entry.trim_w_um, entry.trim_l_um) >= 1.14
+            for side in (entry.trim_w_um, entry.trim_l_um):
+                assert side / 0.005 == pytest.approx(round(side / 0.005), abs=1e-6)
+            value += 1.5 * entry.trim_w_um * entry.trim_l_um + 0.04 * 2 * (entry.trim_w_um + entry.trim_l_um)
+        assert entry.value_ff == pytest.approx(value, rel=1e-12)
+        assert entry.value_ff == pytest.approx(entry.target_ff, abs=0.02)
+    unit = 1.5 * table[0].unit_w_um ** 2 + 0.16 * table[0].unit_w_um
+    assert unit == pytest.approx(33, abs=0.1)
+
+
+def test_delta_is_its_own_small_capacitor():
+    entries = {entry.name: entry for entry in solver.capacitor_table(33.0)}
+    assert entries["alpha23"].units == entries["alpha5"].units
+    assert entries["alpha23"].trim_w_um == entries["alpha5"].trim_w_um
+    assert entries["delta"].units == 0
+    assert 3 < entries["delta"].value_ff < 6
+
+
+def test_realised_network():
+    table = solver.capacitor_table(33.0)
+    realised = solver.response(solver.realised_alphas(table))
+    assert realised.q == pytest.approx(50, rel=0.005)
+    assert realised.f0_hz == pytest.approx(FS_HZ / 20, rel=5e-4)
+    assert realised.peak_gain_db == pytest.approx(0, abs=0.1)
+
+
+def test_realised_network_other_unit():
+    table = solver.capacitor_table(50.0)
+    realised = solver.response(solver.realised_alphas(table))
+    assert realised.q == pytest.approx(50, rel=0.005)
+    assert realised.f0_hz == pytest.approx(FS_HZ / 20, rel=5e-4)
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--q", "0.5"], ["--q", "-3"], ["--ratio", "2"], ["--ratio", "1"], ["--gain-db", "nan"],
+    ["--gain-db=inf"], ["--gain-db=-inf"], ["--unit-ff", "0"], ["--unit-ff", "-33"], ["--q", "abc"],
+])
+def test_bad_arguments_exit_with_one_line(arguments):
+    result = run_solver(*arguments)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+
+
+def test_bad_arguments_in_api():
+    with pytest.raises(ValueError):
+        solver.design(q=0.5)
+    with pytest.raises(ValueError):
+        solver.design(ratio=2)
+    with pytest.raises(ValueError):
+        solver.design(gain_db=math.nan)
+    with pytest.raises(ValueError):
+        solver.capacitor_table(unit_ff=0)
+    with pytest.raises(ValueError, match="missing"):
+        solver.response({"alpha1": 1.0})
