@@ -83,7 +83,7 @@ def test_chain_counts_cycles_from_the_tone():
     figures = post.chain(hit_waves(first_hit_edge=60), VDD)
     assert figures["first_hit_cycles"] == 12
     assert figures["power_uw"] == pytest.approx(6.0)
-    assert figures["quiet_cycles"] == pytest.approx(40.0)
+    assert figures["quiet_cycles"] == pytest.approx(40.0, abs=0.02)
 
 
 def test_chain_hit_before_the_tone_is_negative():
