@@ -5,7 +5,7 @@ ota_loop: loop gain of each OTA with its switched capacitor network, in each pha
 
 * one copy of the core with its phases held static
 * Both summing nodes get 1 GH from their OTA output as a DC path. A resistor of 1 GOhm or more let the
-* switches' junction leakage at ff_hot (0.1 to 0.5 nA) pull the outputs down to 0.15 V.
+* switches' junction leakage at ff_hot (0.1 to 0.8 nA) pull the outputs down to 0.15 V.
 .subckt core vdd p1 p1b p2 p2b g1 s1 g2 s2 v1 out vcm
 vsupply_ref supply_ref 0 {vdd}
 iref supply_ref iref 1u

@@ -36,6 +36,9 @@ xcore vin vcm vbn ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb clr clrb clrd clrdb ou
 xcomparator out vth phc hit vdd 0 comparator
 cload out 0 0.5p
 
+* both amplifiers start at a rail while rst_n is held low
+.ic v(out)=0 v(v1)={vdd}
+
 .tran 20n {240*period}
 .save v(clk) v(clr) v(vin_source) v(out) v(v1)
 .control

@@ -1,13 +1,14 @@
-* falling-edge delay: out follows in at once when it rises and lags it when it falls
-* the lag is set by two long pmos used as resistors (gates on vss, so they draw no gate charge
-* each cycle) charging a small mim capacitor, which keeps the delay low in power and keeps
-* its spread over the corners small
-.subckt fall_delay out in vdd vss lres=5u side=3u
+* falling-edge delay
+* out follows in at once when it rises and lags it when it falls. The lag is two long pmos
+* used as resistors (gates on vss, so they take no gate charge each cycle) charging an nmos
+* gate. With a mim capacitor in its place ngspice stalled at the slow edges (timestep too
+* small) and flipped latches elsewhere in the deck.
+.subckt fall_delay out in vdd vss lres=5u side=2u
 xswitch top in vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xres1 mid vss top vdd sg13_lv_pmos w=0.15u l={lres} ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xres2 slow vss mid vdd sg13_lv_pmos w=0.15u l={lres} ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xreset slow in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcap slow vss cap_cmim w={side} l={side}
+xcap vss slow vss vss sg13_lv_nmos w={side} l={side} ng=1 as={side*0.34u} ad={side*0.34u} ps={2*(side+0.34u)} pd={2*(side+0.34u)}
 
 * weak followers
 * the slow ramp crosses the first follower over tens of ns, so it is long and narrow to keep
@@ -29,12 +30,12 @@ xclkt clkt clkb vdd vss sg13g2_inv_1
 * each request waits until the other phase line itself has been low for the gap delay
 xreq1 req1 clkb hold2 vdd vss sg13g2_nor2_1
 xreq2 req2 clkt hold1 vdd vss sg13g2_nor2_1
-xhold1 hold1 ph1 vdd vss fall_delay lres=6u side=5u
-xhold2 hold2 ph2 vdd vss fall_delay lres=6u side=5u
+xhold1 hold1 ph1 vdd vss fall_delay lres=6u side=2.3u
+xhold2 hold2 ph2 vdd vss fall_delay lres=6u side=2.3u
 
 * late phases
-xlate1 late1 req1 vdd vss fall_delay lres=3.5u side=3u
-xlate2 late2 req2 vdd vss fall_delay lres=3.5u side=3u
+xlate1 late1 req1 vdd vss fall_delay lres=3.5u side=1.4u
+xlate2 late2 req2 vdd vss fall_delay lres=3.5u side=1.4u
 xlateb1 late1b late1 vdd vss sg13g2_inv_1
 xlateb2 late2b late2 vdd vss sg13g2_inv_1
 
@@ -47,13 +48,13 @@ xearlyt2 early2 early2b vdd vss sg13g2_inv_1
 
 * comparator clock
 xreqb2 req2b req2 vdd vss sg13g2_inv_1
-xcompare wait2b req2b vdd vss fall_delay lres=10u side=6u
+xcompare wait2b req2b vdd vss fall_delay lres=10u side=2.8u
 xphcint phcint req2b wait2b vdd vss sg13g2_nor2_1
 xphc phc phcint vdd vss sg13g2_buf_1
 
 * clear
 xclear cleared clearedb clkb vdd rst_n vdd vss sg13g2_dfrbp_1
-xcleard clearlate clearedb vdd vss fall_delay lres=10u side=6u
+xcleard clearlate clearedb vdd vss fall_delay lres=10u side=2.8u
 xclearlb clearlateb clearlate vdd vss sg13g2_inv_1
 
 * line drivers

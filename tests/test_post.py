@@ -118,3 +118,13 @@ def test_main_fails_on_missing_or_garbled_file(tmp_path, capsys):
 def test_committed_array_is_the_generated_one():
     with open("ip/sc_array.sp") as committed:
         assert committed.read() == array.netlist(solver.capacitor_table())
+
+
+def test_startup_error_is_the_first_sample_against_the_settled_offset():
+    waves = ringing_waves()
+    assert post.ringdown(waves, VDD)["startup_error_mv"] < 0.05
+    slow = (waves["time"] > 8.5 * T) & (waves["time"] < 10 * T)
+    waves["out"] = np.where(slow, waves["out"] - 0.02, waves["out"])
+    assert post.ringdown(waves, VDD)["startup_error_mv"] == pytest.approx(20.0, abs=0.05)
+    waves["out"] = np.where(slow, waves["out"] + 0.04, waves["out"])
+    assert post.ringdown(waves, VDD)["startup_error_mv"] == pytest.approx(20.0, abs=0.05)

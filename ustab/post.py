@@ -72,6 +72,12 @@ def ringdown(waves, vdd):
         raise ValueError(f"the kick ends {kick_end.size} times, expected once")
     samples = ringdown_samples(waves, vdd, float(kick_end[0]), FIT_CYCLES)
     result = fit.fit_ringdown(samples, PERIOD_S)
+    release = release_time(waves, vdd)
+    falls = measure.edges(waves["time"], waves["clk"], vdd / 2, rising=False)
+    after = falls[falls > release + PERIOD_S / 4]
+    if not after.size or after[0] > kick_end[0] - PERIOD_S:
+        raise ValueError("no full cycle between the release of the clear and the kick")
+    first_out = float(measure.sample_at(waves["time"], waves["out"], after[:1] - SAMPLE_MARGIN_S)[0])
     f0_nominal = 1 / (PERIOD_S * RATIO)
     return {
         "f0_error_pct": (result.f0_hz / f0_nominal - 1) * 100,
@@ -80,6 +86,7 @@ def ringdown(waves, vdd):
         "ring_out_mv": result.amplitudes["out"] * 1e3,
         "ring_v1_mv": result.amplitudes["v1"] * 1e3,
         "offset_out_mv": (result.offsets["out"] - vdd / 2) * 1e3,
+        "startup_error_mv": abs(first_out - result.offsets["out"]) * 1e3,
     }
 
 
@@ -104,7 +111,7 @@ def reject(waves, vdd):
     return {"false_hits": measure.hit_count(time, waves["hit"], waves["clk"], vdd, release, float(time[-1]))}
 
 
-BENCHES = {"ringdown": ringdown, "chain": chain, "reject": reject}
+BENCHES = {"ringdown": ringdown, "chain": chain, "reject": reject, "reject_release": reject}
 
 
 def main(argv=None):

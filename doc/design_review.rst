@@ -1,0 +1,67 @@
+Plan review
+===========
+
+The plan was reviewed against the specification before design work, by reading and by a
+discrete-time model of its equations. A second set of cases was found later by reading the plan and
+the specification. The table keeps every serious finding, the change made, and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - No start state: neither summing node has a DC path, so both amplifiers sit at a rail at power-up
+       and ring above the threshold for hundreds of cycles.
+     - serious
+     - Transmission gates across C_A and C_B, closed while rst_n is low and opened on a falling clk edge
+       (clr). Benches count cycles from that release.
+     - chain prints a negative ``first_hit_cycles`` for a hit before the tone; reject counts every hit after
+       the release; the ``startup`` row starts both amplifiers at a rail in the ringdown bench and holds out
+       within 10 mV of its settled offset one cycle after the release.
+   * - Unswitched coupling from v1 to sum2 or from out to sum1 moves Q by about 2.5% and 1.2% per 0.1 fF.
+     - serious
+     - Separate common-centroid groups for the two integrators, summing nodes over their own units, and
+       shields under crossings; under 0.1 fF each in the extracted core.
+     - Not covered yet: the core is not drawn. Listed in signoff/pending (``layout``, ``coupling``).
+   * - The phase-margin bench looked at the easy phase; OTA2 in ph2 has the highest feedback factor.
+     - serious
+     - ota_loop prints ``pm_deg`` for each amplifier in each phase, and every value is judged.
+     - ``ota_phase_margin`` at every corner.
+   * - Power read from two copies on one supply (18.8 uW), and two copies doubled the longest run.
+     - serious
+     - chain holds one copy on its own vdd source; the f0/2 case is its own bench, reject; iref has its own
+       supply.
+     - ``power``, ``detect``, ``reject``.
+   * - Comparator kickback onto vth, fed through 10 kOhm, moves the threshold by tens of mV.
+     - serious
+     - inn is decoupled by about 1 pF of MIM inside the comparator.
+     - The comparator bench drives inn through 10 kOhm, searches the trip point and prints it relative to
+       vth (``trip_mv``); ``comparator_resolve``; ``reject``.
+   * - The clear opens while a tone is on vin, so the unswitched alpha6 capacitor keeps the input of that
+       instant and the filter rings near 33 mV at f0.
+     - serious
+     - alpha6's driven plate is held at vcm during the clear and moved to vin by clrd, 50 to 300 ns after
+       the clear opens, inside the first ph2.
+     - ``reject_release``: the clear opens at the peak of a 100 mV tone at f0/2.
+   * - Peak gain and v1's full swing are measured by no bench, so a 5% error in alpha4 (+5 dB) or an OTA1
+       that clips at 200 mV would pass.
+     - serious
+     - A recorded run of 1200 cycles at f0 reports out/vin and v1's peak at each corner.
+     - Not built yet; listed in signoff/pending (``gain_run``).
+   * - The 8 mV budget for out's offset and the comparator's offset is never checked with mismatch.
+     - serious
+     - Fixed-seed mismatch runs of the blocks print the comparator's trip error and out's offset.
+     - Not built yet; listed in signoff/pending (``offset_mismatch``).
+   * - Phase margin was judged without the 0.5 pF that the out pin allows.
+     - serious
+     - 0.5 pF on out in ota_loop's OTA2 cases (judged beside the unloaded cases), and in ringdown, chain and
+       reject.
+     - ``ota_phase_margin``.
+   * - The project's own measurement of LU.b and the wide-line spacing rules was declined in the plan,
+       which would leave a permanent open item.
+     - serious
+     - The script is written with the drawn core.
+     - Not built yet, since the core is not drawn; listed in signoff/pending (``rule_script``).
