@@ -5,9 +5,9 @@
 xdecouple inn vss cap_cmim w=25.8u l=25.8u
 
 * input pair
-* 8 um x 1 um each for about 2 mV sigma of offset between the pair
-xinp left inp tail vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xinn right inn tail vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 12 um x 1.5 um each, about 1.3 mV sigma of offset for the pair
+xinp left inp tail vss sg13_lv_nmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xinn right inn tail vss sg13_lv_nmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * clocked tail
 * a weak tail stretches the kickback of the pair over tens of ns, much longer than the
@@ -16,20 +16,25 @@ xtail tail clk vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.
 
 * cross-coupled latch
 * outn falls first when inp is above inn
-xlatchnl outn outp left vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlatchnr outp outn right vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlatchpl outn outp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlatchpr outp outn vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlatchnleft outn outp left vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlatchnright outp outn right vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlatchpleft outn outp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlatchpright outp outn vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * precharge
-xprechargel outn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xprecharger outp clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xprechargeil left clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xprechargeir right clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xprechargeoutn outn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xprechargeoutp outp clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xprechargeleft left clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xprechargeright right clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* tail precharge
+* left floating, the tail rests on leakage and ngspice flipped hit before phc rose, so it is
+* held high, which keeps the pair off and every node defined while clk is low
+xprechargetail tail clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * output latch
 * the buffers see the same state at every evaluation, so the latch state cannot load one
-* side of the comparator more than the other
+* side of the comparator more than the other; the spare inverter matches the load of hit
 xsetbuffer set outn vdd vss sg13g2_inv_1
 xresetbuffer reset outp vdd vss sg13g2_inv_1
 xheld held reset heldb vdd vss sg13g2_nor2_1

@@ -1,0 +1,46 @@
+# Design notes
+
+Design failures met while building Ustab, each with its cause and the fix. Figures name the run that
+gave them; all are schematic simulations unless said otherwise.
+
+## Simulator accuracy sets the ring-down Q
+
+A topology check of the generated capacitor array with ideal amplifiers (voltage-controlled sources of
+gain 1e6 in scratch decks that are not kept; ideal phases at tt) read Q = 74 at reltol 1e-4, 49 at 1e-5 and
+50.05 at 1e-6. The ring at out is about 2 mV on a 0.6 V bias, so the default tolerance of 60 uV on every
+node is as large as the damping charge of one cycle. The ringdown bench runs at reltol 1e-6 and vntol
+1e-8; chain and reject, whose signals are tens of mV, run at reltol 1e-5.
+
+## Paper coefficients need six-place arithmetic
+
+Placing the poles exactly at exp(sT) gives alpha = 1.896156 and Kz = 0.006186, and structure 1 at Ks = 10
+dB gives 0.020082. The printed 1.896155, 0.006187 and 0.020084 of the mixed-feedback paper come out only
+when r and cos(theta) are rounded to six places before their product, and Kz before it is scaled by Ks.
+The solver prints its reproduction lines that way and designs with the exact values.
+
+## Low NMOS gain in the OTA
+
+The kit's NMOS has gm ro of 30 to 50 at 0.3 V whatever its length, so the plain two-stage OTA gave 80.1
+dB at tt and 78.4 dB at ff_hot. The input pair, the tail and the sink are now self-cascoded (a long bottom
+device under a wide top device with a common gate), which gives 90.8 dB at tt and 86.8 dB at worst (scratch
+open-loop runs; the ota_loop bench prints the same gains).
+
+## Current-source units at ff_hot
+
+With wide bottom devices, vbn fell to about 0.03 V at ff_hot, the reference diode left saturation and the
+copies ran at up to twice their current. A narrow long bottom device (W 2 um, L 4 um) keeps vbn at 0.17 V
+at ff_hot, and the tail and sink currents within 4% of 1 uA and 2.5 uA at every corner.
+
+## Right-half-plane zero of the Miller loop
+
+A 0.7 mm rsil nulling resistor (9.8 kOhm, below 1/gm of the second stage) left the zero in the right
+half-plane. At 1.4 mm (about 19 kOhm) it is above 1/gm at every corner, which gained 2 to 4 degrees of
+phase margin in ota_loop.
+
+## DC path of the loop-gain bench
+
+A 1 TOhm or 1 GOhm resistor from each amplifier output to its summing node let the switches' junction
+leakage at ff_hot (0.1 to 0.8 nA into the summing nodes) pull the outputs to about 0.15 V, which cut the
+gain to 50 to 63 dB. The bench uses a 1 GH inductor instead. The same leakage is about 2 fC a cycle at sum1,
+which is an output offset near 17 mV at ff_hot against the 8 mV budget; it is an estimate from operating
+points and is listed as open.
