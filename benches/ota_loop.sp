@@ -63,66 +63,8 @@ vret_ota2_ph2_load j_ota2_ph2_load s_ota2_ph2_load dc 0
 iinj_ota2_ph2_load 0 j_ota2_ph2_load dc 0 ac 0
 
 .control
-save v(g_ota1_ph1) v(s_ota1_ph1) v(o_ota1_ph1) v(cm_ota1_ph1) i(vinj_ota1_ph1) i(vret_ota1_ph1)
-save v(g_ota1_ph2) v(s_ota1_ph2) v(o_ota1_ph2) v(cm_ota1_ph2) i(vinj_ota1_ph2) i(vret_ota1_ph2)
-save v(g_ota2_ph1) v(s_ota2_ph1) v(o_ota2_ph1) v(cm_ota2_ph1) i(vinj_ota2_ph1) i(vret_ota2_ph1)
-save v(g_ota2_ph2) v(s_ota2_ph2) v(o_ota2_ph2) v(cm_ota2_ph2) i(vinj_ota2_ph2) i(vret_ota2_ph2)
-save v(g_ota2_ph1_load) v(s_ota2_ph1_load) v(o_ota2_ph1_load) v(cm_ota2_ph1_load) i(vinj_ota2_ph1_load) i(vret_ota2_ph1_load)
-save v(g_ota2_ph2_load) v(s_ota2_ph2_load) v(o_ota2_ph2_load) v(cm_ota2_ph2_load) i(vinj_ota2_ph2_load) i(vret_ota2_ph2_load)
-
-* voltage injection
-ac dec 40 1 1g
-set voltage_run = $curplot
-foreach case ota1_ph1 ota1_ph2 ota2_ph1 ota2_ph2 ota2_ph1_load ota2_ph2_load
-  let tv_$case = -v(s_$case)/v(g_$case)
-  let open_$case = v(o_$case)/(v(g_$case)-v(cm_$case))
-end
-
-* current injection
-alter @vinj_ota1_ph1[acmag] = 0
-alter @iinj_ota1_ph1[acmag] = 1
-alter @vinj_ota1_ph2[acmag] = 0
-alter @iinj_ota1_ph2[acmag] = 1
-alter @vinj_ota2_ph1[acmag] = 0
-alter @iinj_ota2_ph1[acmag] = 1
-alter @vinj_ota2_ph2[acmag] = 0
-alter @iinj_ota2_ph2[acmag] = 1
-alter @vinj_ota2_ph1_load[acmag] = 0
-alter @iinj_ota2_ph1_load[acmag] = 1
-alter @vinj_ota2_ph2_load[acmag] = 0
-alter @iinj_ota2_ph2_load[acmag] = 1
-ac dec 40 1 1g
-
-* loop gain T = (Tv Ti - 1)/(Tv + Ti + 2)
-* The phase is unwrapped from 1 kHz (point 120 of the sweep), because the DC inductor resonates with
-* the network near 10 Hz. There it is taken between -360 and 0 degrees, so that positive feedback
-* (+90 at 1 kHz) reads as a negative margin. For the same reason the low frequency loop gain is the
-* open-loop gain at 1 Hz times the feedback factor |T/A| at 100 kHz.
-foreach case ota1_ph1 ota1_ph2 ota2_ph1 ota2_ph2 ota2_ph1_load ota2_ph2_load
-  let tv = {$voltage_run}.tv_$case
-  let ti = -i(vret_$case)/i(vinj_$case)
-  let loop_$case = (tv*ti - 1)/(tv + ti + 2)
-  let loop_db_$case = db(loop_$case)
-  let unwrapped = 180/pi*cph(loop_$case)
-  let start = 180/pi*ph(loop_$case)[120]
-  let start = start - 360*(start gt 0)
-  let loop_deg_$case = unwrapped - unwrapped[120] + start
-  let open_db_$case = db({$voltage_run}.open_$case)
-  let beta_db_$case = db(loop_$case/{$voltage_run}.open_$case)
-end
-
-* figures
-foreach case ota1_ph1 ota1_ph2 ota2_ph1 ota2_ph2 ota2_ph1_load ota2_ph2_load
-  echo {$case}
-  meas ac ugf_{$case}_hz when loop_db_$case=0 fall=1 from=1k
-  meas ac loop_phase_{$case}_deg find loop_deg_$case when loop_db_$case=0 fall=1 from=1k
-  meas ac beta_{$case}_db find beta_db_$case at=100k
-  meas ac open_{$case}_db find open_db_$case at=1
-  let pm = 180 + loop_phase_{$case}_deg
-  let gain = open_{$case}_db + beta_{$case}_db
-  echo "pm_deg = $&pm"
-  echo "gain_{$case}_db = $&gain"
-end
+set cases = ( ota1_ph1 ota1_ph2 ota2_ph1 ota2_ph2 ota2_ph1_load ota2_ph2_load )
+source $ROOT/benches/loop_gain.ctl
 meas ac gbw_ota1_hz when open_db_ota1_ph2=0 fall=1
 meas ac gbw_ota2_hz when open_db_ota2_ph2=0 fall=1
 .endc

@@ -44,3 +44,41 @@ leakage at ff_hot (0.1 to 0.8 nA into the summing nodes) pull the outputs to abo
 gain to 50 to 63 dB. The bench uses a 1 GH inductor instead. The same leakage is about 2 fC a cycle at sum1,
 which is an output offset near 17 mV at ff_hot against the 8 mV budget; it is an estimate from operating
 points and is listed as open.
+
+## Comparator latch hysteresis
+
+With the NAND SR latch's inputs directly on the StrongARM outputs, the latch state loaded one side more
+than the other, and +-5 mV about the trip point did not toggle hit (comparator bench, tt). Identical
+inverters now buffer both StrongARM outputs into a NOR latch, so both sides see the same load at every
+evaluation.
+
+## Kickback moved the trip point by 18.7 mV
+
+A fast tail dropped out by 80 mV and inn by 30 mV during the decision, so the trip point moved by 18.7 mV
+(comparator bench, tt, first cut). A weak tail (W 0.15 um, L 10 um) spreads the kick over about 20 ns, long
+against the 10 kOhm source time constants, so both inputs recover alike; the bench now prints trip_mv of
+0.5 to 1.1 mV at the three corners.
+
+## Spurious flips of hit before phc
+
+ngspice flipped hit 5 to 35 ns before phc rose and stopped with "timestep too small" (comparator bench).
+The delay cells' MIM capacitors were replaced by NMOS gate capacitors, and the StrongARM tail, which
+floated on leakage during precharge, is now precharged to vdd. No spurious flip appeared after that at
+any corner.
+
+## Operating point of the phase generator
+
+Gmin and source stepping fail for the phase generator at ss_cold, and at tt when gmin stepping is tried
+first; in a whole deck the transient fallback failed too (ringdown deck at ss_cold, operating point only).
+Without the phase generator the same deck converges. The comparator bench starts from zero (uic) with
+100 ns supply ramps; the ringdown, chain and reject benches converge at tt and do not yet at ss_cold.
+
+## Rst_n edge at ss_cold
+
+With the bench's 1 kOhm feeding bare gates, ngspice stopped on the rst_n edge at ss_cold (timestep too
+small). 10 fF wire loads on clk and rst_n inside the phase generator cleared it.
+
+## Swapped delay-cell ports
+
+Two fall_delay instances had their ports swapped, which made output contention of 380 uA in the phase
+generator; found in its first transient and fixed.
