@@ -7,10 +7,8 @@ comparator trip point and resolve time, clocked by the phase generator
 .csparam toggled={8*line}
 
 * supplies
-* every run starts from zero (uic) with the supplies ramping up, because the operating point
-* of the phase generator fails to converge at ss_cold
-vgenerator vddgenerator 0 pwl(0 0 100n {vdd})
-vcomparator vddcomparator 0 pwl(0 0 100n {vdd})
+vgenerator vddgenerator 0 {vdd}
+vcomparator vddcomparator 0 {vdd}
 
 * clock and reset
 * phc first rises near 3.1 us after a full ph1 of precharge
@@ -62,7 +60,7 @@ while count < 12
   let middle = (low + high) / 2
   alterparam offset = $&middle
   reset
-  tran 20n 4.5u uic
+  tran 20n 4.5u
   let decided = v(hit)[length(v(hit)) - 1]
   if decided > half
     let high = middle
@@ -82,7 +80,7 @@ echo "trip_mv = $&trip_mv"
 alterparam offset = $&trip
 alterparam step = 0.005
 reset
-tran 20n 19.5u uic
+tran 20n 19.5u
 
 meas tran resolve_rise_s trig v(phc) val=$&half rise=1 td=11.5u targ v(hit) val=$&half rise=1 td=11.5u
 meas tran resolve_fall_s trig v(phc) val=$&half rise=1 td=16.5u targ v(hit) val=$&half fall=1 td=16.5u

@@ -36,8 +36,10 @@ xcore vin vcm vbn ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb clr clrb clrd clrdb ou
 xcomparator out vth phc hit vdd 0 comparator
 cload out 0 0.5p
 
-* both amplifiers start at a rail while rst_n is held low
-.ic v(out)=0 v(v1)={vdd}
+* both amplifiers driven to a rail while rst_n is held low
+* an .ic on out and v1 made the operating point fail at ss_cold, so bench currents do it
+ipull out 0 pwl(0 0 {period} 0 {period+10n} 20u {3*period} 20u {3*period+10n} 0)
+ipush 0 v1 pwl(0 0 {period} 0 {period+10n} 20u {3*period} 20u {3*period+10n} 0)
 
 .tran 20n {240*period}
 .save v(clk) v(clr) v(vin_source) v(out) v(v1)
