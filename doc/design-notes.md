@@ -66,19 +66,44 @@ The delay cells' MIM capacitors were replaced by NMOS gate capacitors, and the S
 floated on leakage during precharge, is now precharged to vdd. No spurious flip appeared after that at
 any corner.
 
-## Operating point of the phase generator
+## Operating point and simulation time of the phase generator
 
-Gmin and source stepping fail for the phase generator at ss_cold, and at tt when gmin stepping is tried
-first; in a whole deck the transient fallback failed too (ringdown deck at ss_cold, operating point only).
-Without the phase generator the same deck converges. The comparator bench starts from zero (uic) with
-100 ns supply ramps; the ringdown, chain and reject benches converge at tt and do not yet at ss_cold.
+The first cut of the phase generator (six RC delay cells with weak followers, the kit's flip-flop for the
+clear, 168 transistors) had nodes between off transistors, and its operating point failed at ss_cold
+(gmin and source stepping failed, every node nan, in a whole deck with bias, biquad and comparator). It
+also took 67 s of CPU for 20 clock cycles alone at reltol 1e-4 (about 4.5 ms a timepoint), so whole-circuit
+benches of 240 to 270 cycles ran past 30 minutes (ringdown and chain at tt were stopped by signoff's
+time-out). It was redrawn with one delay cell a phase (a long PMOS charging a PMOS gate, a long NMOS
+discharging it, every node driven in both clock states) and one static gate for the clear, 61 transistors
+in all. The same 20 cycles take 14.8 s, and a plain operating point of the whole deck converges at tt,
+ss_cold and ff_hot. Every timing of the comparator bench stays inside its window at the three corners.
 
 ## Rst_n edge at ss_cold
 
 With the bench's 1 kOhm feeding bare gates, ngspice stopped on the rst_n edge at ss_cold (timestep too
-small). 10 fF wire loads on clk and rst_n inside the phase generator cleared it.
+small) in the first cut. 10 fF wire loads on clk and rst_n inside the phase generator cleared it; with the
+second cut the stop no longer appears without them, and they stay as wire estimates.
+
+## Early line rising before the late one
+
+In the second cut the early phase rose 0.34 ns before the late one at tt, since both drivers had the same
+pull-up on one node. The late lines now use inv_2 against the early lines' nor2_2, which gives 0.56 to 0.80
+ns of margin at the three corners (comparator bench).
+
+## Rail start of the ring-down bench
+
+An .ic putting out at 0 V and v1 at vdd made the ringdown deck's operating point fail at ss_cold. Bench
+current sources now pull out down and push v1 up for two cycles while rst_n is held low, which leaves the
+operating point alone.
 
 ## Swapped delay-cell ports
 
 Two fall_delay instances had their ports swapped, which made output contention of 380 uA in the phase
 generator; found in its first transient and fixed.
+
+## Loop-gain measurement reused the previous case
+
+With an unknown case name, the loop-gain measurement printed the margin of the case before it (pm_deg =
+73.9 in the known-answer deck), because a failed let in ngspice keeps the old value of a scratch vector.
+benches/loop_gain.ctl now drops its scratch vectors after each case, so a failed case prints no number;
+tests/test_loop_gain.py holds that case.
