@@ -20,7 +20,21 @@ Fleischer-Laker biquad of the same Q needs 180.
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | Figure | Bench, corner, source |
+|---|---|---|---|
+| f0 error | within +-1.5% | -0.095% | ringdown, tt, schematic |
+| Q | 40 to 62 | 49.1 | ringdown, tt, schematic |
+| out after the clear, rail start | within 10 mV of its offset | 1.1 mV | ringdown, tt, schematic |
+| OTA phase margin, worst of six loops | at least 55 deg | 72.0 deg (OTA2 in ph2, 0.5 pF on out) | ota_loop, tt, schematic |
+| comparator resolve, 5 mV beyond the trip point | at most 1000 ns | 27.9 ns | comparator, tt, schematic |
+| first hit after the tone starts | at most 200 cycles | 104 cycles | chain, tt, schematic |
+| power, bench reference excluded | at most 15 uW | 8.84 uW | chain, tt, schematic |
+| power (stretch) | at most 8 uW | 8.84 uW, not met | chain, tt, schematic |
+| hits with a tone at f0/2 | 0 | 0 | reject, tt, schematic |
+| hits after a release at the peak of a tone at f0/2 | 0 | 0 | reject_release, tt, schematic |
+
+The slow and fast corners (ss_cold: ss, 1.08 V, -40 C; ff_hot: ff, 1.32 V, 125 C) are run by `make test`;
+their figures are in the design notes where they were recorded.
 
 Figures come from the schematic with estimated wire loads; the core is not drawn yet. Rows that are not met,
 and parts not built yet (the hit counter, the real-number model, the layout, the logic flow and the
