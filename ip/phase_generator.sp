@@ -58,9 +58,11 @@ xph2e ph2e clk late2b vdd vss sg13g2_nor2_2
 xph2eb ph2eb ph2e vdd vss sg13g2_inv_1
 
 * comparator clock
-* phc falls with the early ph2 on the rising clk edge
+* phc falls a few ns after the early ph2, once alpha1 and alpha5 have taken their sample of out,
+* since the comparator's reset kicks out by about 85 mV. Taken from clk it raced ph2e, and falling
+* 1 ns before ph2e put 1.5 fC a cycle into sum1 (about 12 mV at out).
 xcomparedelay comparewaitb ph2eb vdd vss compare_delay
-xphc phc clk comparewaitb vdd vss sg13g2_nor2_1
+xphc phc ph2b comparewaitb vdd vss sg13g2_nor2_1
 
 * clear
 * clr = not(rst_n and (clrb or (clkb and ph1))), so rst_n low sets it at once, and it is
