@@ -40,10 +40,34 @@ phase margin in ota_loop.
 ## DC path of the loop-gain bench
 
 A 1 TOhm or 1 GOhm resistor from each amplifier output to its summing node let the switches' junction
-leakage at ff_hot (0.1 to 0.8 nA into the summing nodes) pull the outputs to about 0.15 V, which cut the
-gain to 50 to 63 dB. The bench uses a 1 GH inductor instead. The same leakage is about 2 fC a cycle at sum1,
-which is an output offset near 17 mV at ff_hot against the 8 mV budget; it is an estimate from operating
-points and is listed as open.
+leakage at ff_hot pull the outputs to about 0.15 V, which cut the gain to 50 to 63 dB. The bench uses a
+1 GH inductor instead.
+
+## Leakage into the summing nodes at ff_hot
+
+With the first switch network, junction leakage at the gate edge of the switch PMOS devices (about 75 pA
+per um of width at ff_hot, into the node) put 1.1 fC a cycle into sum1 and 2.7 fC into sum2, which moved out
+to -8.6 mV and v1 to +41 mV, and left a 14 mV ring at f0 after the clear was released (scratch runs of bias,
+biquad and comparator with ideal phases, reltol 1e-5). The PMOS devices of the summing-side gates now sit
+in a well tied to vcm, so their junctions carry no bias, and the clear is split so that the gate on the
+summing node sees vcm on both sides. The same runs give 0.05 and 0.01 fC a cycle, out at -0.4 mV and v1 at
+-0.8 mV at ff_hot, with tt and ss_cold unchanged near +0.3 mV. The well tied to vcm must be drawn apart from
+the vdd well in the layout.
+
+## Unbalanced summing-side gates
+
+With NMOS 0.5 um and PMOS 1.0 um wide, about 0.3 fC was left on a 130 fF plate each time a summing-side gate
+opened. A 0.55 um PMOS in the vcm well balances them to within 0.03 fC at the three corners. The first
+clear gate (0.3 um and 0.6 um) reached 57.6 kOhm at ss_cold, over the 50 kOhm limit; every switch is now under
+35 kOhm over 0.1 to 1.0 V at ss_cold.
+
+## Comparator reset against alpha1's sample
+
+The comparator's reset kicks out by about 85 mV within 2.5 ns. phc fell on the rising clk edge, a fraction
+of a nanosecond after ph2e at tt, while alpha1 and alpha5 take their sample of out as ph2e opens. In scratch
+runs with ideal phases, phc falling 1 ns before ph2e put 1.5 fC a cycle into sum1 (-11.7 mV at out), and
+2 ns before gave -27 mV. phc now falls on ph2eb through its delay cell, 2 to 5 ns after ph2e and 10 to 22 ns
+before ph2 (comparator bench at tt, ss_cold and ff_hot).
 
 ## Comparator latch hysteresis
 
