@@ -9,7 +9,9 @@ A topology check of the generated capacitor array with ideal amplifiers (voltage
 gain 1e6 in scratch decks that are not kept; ideal phases at tt) read Q = 74 at reltol 1e-4, 49 at 1e-5 and
 50.05 at 1e-6. The ring at out is about 2 mV on a 0.6 V bias, so the default tolerance of 60 uV on every
 node is as large as the damping charge of one cycle. The ringdown bench runs at reltol 1e-6 and vntol
-1e-8; chain and reject, whose signals are tens of mV, run at reltol 1e-5.
+1e-8; chain and reject, whose signals are tens of mV, run at reltol 1e-5. The ringdown deck at tt (second
+phase generator, switch network before the vcm well) read Q = 49.121 at reltol 1e-6 and 49.171 at 5e-7
+(vntol 5e-9), a change of 0.10%, and f0 error -0.0951% and -0.0947%.
 
 ## Paper coefficients need six-place arithmetic
 
