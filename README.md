@@ -20,23 +20,22 @@ Fleischer-Laker biquad of the same Q needs 180.
 
 ## Results
 
-| Row | Limit | Figure | Bench, corner, source |
-|---|---|---|---|
-| f0 error | within +-1.5% | -0.095% | ringdown, tt, schematic |
-| Q | 40 to 62 | 49.1 | ringdown, tt, schematic |
-| out after the clear, rail start | within 10 mV of its offset | 1.1 mV | ringdown, tt, schematic |
-| OTA phase margin, worst of six loops | at least 55 deg | 72.0 deg (OTA2 in ph2, 0.5 pF on out) | ota_loop, tt, schematic |
-| comparator resolve, 5 mV beyond the trip point | at most 1000 ns | 27.9 ns | comparator, tt, schematic |
-| first hit after the tone starts | at most 200 cycles | 104 cycles | chain, tt, schematic |
-| power, bench reference excluded | at most 15 uW | 8.84 uW | chain, tt, schematic |
-| power (stretch) | at most 8 uW | 8.84 uW, not met | chain, tt, schematic |
-| hits with a tone at f0/2 | 0 | 0 | reject, tt, schematic |
-| hits after a release at the peak of a tone at f0/2 | 0 | 0 | reject_release, tt, schematic |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| f0 error (ringdown) | within +-1.5% | -0.108% | -0.158% | -0.086% |
+| Q (ringdown) | 40 to 62 | 48.9 | 48.1 | 49.8 |
+| out one cycle after the clear, rail start (ringdown) | within 10 mV of its offset | 1.5 mV | 0.6 mV | 2.8 mV |
+| OTA phase margin, worst of six loops (ota_loop) | at least 55 deg | 72.0 deg | 74.9 deg | 69.4 deg |
+| comparator resolve, 5 mV beyond the trip point (comparator) | at most 1000 ns | 27.9 ns | 33.2 ns | 27.7 ns |
+| first hit after the tone starts (chain) | at most 200 cycles | 104 | 105 | 104 |
+| power, bench reference excluded (chain) | at most 15 uW at tt | 8.84 uW | 7.73 uW | 11.5 uW |
+| power, stretch (chain) | at most 8 uW at tt | 8.84 uW, not met | | |
+| hits with a tone at f0/2 (reject) | 0 | 0 | 0 | 0 |
+| hits after a release at the peak of a tone at f0/2 (reject_release) | 0 | 0 | 0 | 0 |
 
-The slow and fast corners (ss_cold: ss, 1.08 V, -40 C; ff_hot: ff, 1.32 V, 125 C) are run by `make test`;
-their figures are in the design notes where they were recorded.
-
-Figures come from the schematic with estimated wire loads; the core is not drawn yet. Rows that are not met,
+Every figure is from one `signoff run signoff/ustab.toml` (`make test`) on the schematic with estimated
+wire loads, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 125 C,
+bcs passives). The core is not drawn yet. Rows that are not met,
 and parts not built yet (the hit counter, the real-number model, the layout, the logic flow and the
 planted faults among them), are listed in `signoff/pending` with their reasons.
 

@@ -139,5 +139,6 @@ tests/test_loop_gain.py holds that case.
 At tt on this machine (one ngspice thread a run, wall time of `signoff sim`, schematic with the second
 phase generator): ringdown 28.5 min (reltol 1e-6), chain 18.9 min and reject about 19 min (reltol 1e-5),
 reject_release 9 min (130 cycles), comparator 0.5 min and ota_loop 7 s. Ringdown, chain and reject miss the
-plan's 8 minutes a corner. Most of the time goes to the kit's PSP model: about 6 us a device evaluation,
+plan's 8 minutes a corner. The whole `signoff run` (every bench at tt, ss_cold and ff_hot, eight runs
+at once on eight cores) took 44 minutes, most of it the three ringdown runs. Most of the time goes to the kit's PSP model: about 6 us a device evaluation,
 with 200 to 250 transistors and some 1100 timepoints a clock cycle. The item is listed in signoff/pending.
