@@ -53,26 +53,8 @@ save v(hit) v(phc) v(clk) v(ph1) v(ph2) v(ph1e) v(ph2e) v(clr) v(clrd) i(vgenera
 
 * trip point search
 * one decision a run, at the phc pulse near 3.1 us, read at 4.5 us
-let low = -0.04
-let high = 0.04
-let count = 0
-while count < 12
-  let middle = (low + high) / 2
-  alterparam offset = $&middle
-  reset
-  tran 20n 4.5u
-  let decided = v(hit)[length(v(hit)) - 1]
-  if decided > half
-    let high = middle
-  else
-    let low = middle
-  end
-  destroy all
-  let count = count + 1
-end
-let trip = (low + high) / 2
-let trip_mv = trip * 1e3
-echo "trip_mv = $&trip_mv"
+set search_stop = 4.5u
+source $ROOT/benches/trip_search.ctl
 
 * resolve run
 * phc pulses near 3.1, 8.1, 13.1 and 18.1 us, and out is 5 mV above the trip point for the

@@ -3,10 +3,8 @@
 * reference, two units
 * The reference is a self-cascoded diode of the same units as the OTA tails and sinks (a long bottom
 * device under a wide top device, gates together), so it needs no cascode bias branch of its own.
-xmr1a ref_x iref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmr2a ref_x iref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmr1b iref iref ref_x vss sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmr2b iref iref ref_x vss sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmra ref_x iref vss vss sg13_lv_nmos w=4u l=4u ng=2
+xmrb iref iref ref_x vss sg13_lv_nmos w=40u l=0.5u ng=2
 
 * link to the OTAs
 * vbn is the diode node itself, and one square of rsil keeps the two ports apart

@@ -15,34 +15,20 @@ xm3 mirror mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68
 xm4 first mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * second stage
-* five copies of the load device, at its current density for no systematic offset, in weak inversion
-* for swing
-xm6a out first vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm6b out first vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm6c out first vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm6d out first vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm6e out first vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* five fingers of the load device, at its current density for no systematic offset, in weak
+* inversion for swing; junction areas of the fingered devices come from the kit's ng formula
+xm6 out first vdd vdd sg13_lv_pmos w=40u l=1u ng=5
 
 * tail, two units of the bias reference
 * The units are self-cascoded like the reference in bias, so 1 uA and 2.5 uA hold within 4% at every
 * corner. The bottom device is wide enough for 0.12 V of output at ss_cold and narrow enough to keep
 * vbn at 0.17 V (5 kT/q) at ff_hot, where a wider one leaves the reference diode out of saturation.
-xmt1a tail_x vbn vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt2a tail_x vbn vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt1b tail vbn tail_x vss sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmt2b tail vbn tail_x vss sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmta tail_x vbn vss vss sg13_lv_nmos w=4u l=4u ng=2
+xmtb tail vbn tail_x vss sg13_lv_nmos w=40u l=0.5u ng=2
 
-* second stage sink, five units
-xms1a sink_x vbn vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xms2a sink_x vbn vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xms3a sink_x vbn vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xms4a sink_x vbn vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xms5a sink_x vbn vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xms1b out vbn sink_x vss sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xms2b out vbn sink_x vss sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xms3b out vbn sink_x vss sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xms4b out vbn sink_x vss sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xms5b out vbn sink_x vss sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* second stage sink, five units as fingers
+xmsa sink_x vbn vss vss sg13_lv_nmos w=10u l=4u ng=5
+xmsb out vbn sink_x vss sg13_lv_nmos w=100u l=0.5u ng=5
 
 * miller compensation
 * 1 pF sets the unity-gain bandwidth near 2 MHz with gm1 at 0.5 uA. The top plate is on the
