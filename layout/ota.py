@@ -298,7 +298,8 @@ def draw(layout, name="ota"):
     # mirror load, flipped so sources face the vdd rail
     p.box("NWell", 2.0, 26.4, 32.2, 37.6)
     vdd_rail = rails(p, 2.5, 31.7, 36.0, "ntap1")
-    pins["vdd"] = [(vdd_rail.to_itype(layout.dbu), "Metal1")]
+    p.box("Metal1", -3.2, vdd_rail.bottom, vdd_rail.left, vdd_rail.top)
+    pins["vdd"] = [(pya.DBox(-3.2, vdd_rail.bottom, -2.2, vdd_rail.top).to_itype(layout.dbu), "Metal1")]
     loads = []
     for index, xc in enumerate([3.0, 5.6, 8.2, 10.8]):
         load = Mos(p, "pmos", MIRROR_W / 2, MIRROR_L, 1, xc, 31.2, flip=True)
