@@ -120,6 +120,10 @@ def test_committed_array_is_the_generated_one():
         assert committed.read() == array.netlist(solver.capacitor_table())
 
 
+def test_drawn_array_has_no_wire_loads():
+    assert "cparasitic" not in array.netlist(solver.capacitor_table())
+
+
 def test_startup_error_is_the_first_sample_against_the_settled_offset():
     waves = ringing_waves()
     assert post.ringdown(waves, VDD)["startup_error_mv"] < 0.05
