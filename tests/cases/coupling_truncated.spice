@@ -1,0 +1,5 @@
+* coupling: a capacitor line cut short
+.subckt biquad vin vcm out v1 vdd vss
+X0 sum1 v1 cap_cmim l=4.635u w=4.635u
+X1 sum2 out cap_cmim l=4.635u w=4.635u
+Cw0 v1 sum2
