@@ -39,10 +39,4 @@ xmsb out vbn sink_x vss sg13_lv_nmos w=100u l=0.5u ng=5
 xcc first comp cap_cmim w=25u l=26u
 xrz comp out vss rsil w=0.5u l=1400u b=0
 
-* wire loads
-xw_tail tail vss cparasitic c=3f
-xw_mirror mirror vss cparasitic c=3f
-xw_first first vss cparasitic c=5f
-xw_comp comp vss cparasitic c=3f
-xw_out out vss cparasitic c=5f
 .ends ota
