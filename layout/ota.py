@@ -51,6 +51,7 @@ CUTS = ["Via1", "Via2", "Via3", "Via4"]
 
 VIA = 0.19
 PAD = 0.39
+GRID = 0.005
 
 
 def load_kit():
@@ -59,6 +60,10 @@ def load_kit():
         if path not in sys.path:
             sys.path.append(path)
     import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
 
 
 def um(value):
@@ -79,16 +84,18 @@ class Painter:
         return self.layout.layer(number, datatype)
 
     def box(self, name, x1, y1, x2, y2):
-        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
         self.cell.shapes(self.layer(name)).insert(box)
         return box
 
     def wire(self, name, x1, y1, x2, y2, width=0.3):
         # a straight run between two points, ends padded to the width
         half = width / 2
+        x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
         return self.box(name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
     def pad(self, name, x, y, size=PAD):
+        x, y = snap(x), snap(y)
         return self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def via(self, x, y, low, high):
@@ -184,11 +191,12 @@ class Mos:
 
 def rails(painter, x1, x2, y, kind):
     # tie strip under a Metal1 rail 1.2 um tall
-    if kind == "ptap1":
-        painter.pcell("ptap1", {"w": um(x2 - x1), "l": um(1.0)}, pya.DTrans(pya.DVector(x1, y + 0.1)))
-    else:
-        painter.pcell("ntap1", {"w": um(x2 - x1), "l": um(1.0)}, pya.DTrans(pya.DVector(x1, y + 0.1)))
+    painter.pcell(kind, {"w": um(x2 - x1), "l": um(1.0)}, pya.DTrans(pya.DVector(x1, y + 0.1)))
     return painter.box("Metal1", x1 - 0.2, y, x2 + 0.2, y + 1.2)
+
+
+def mos_width(ng, l):
+    return ng * (l + 0.38) + 0.3
 
 
 def draw(layout, name="ota"):
@@ -197,46 +205,58 @@ def draw(layout, name="ota"):
     p = Painter(cell)
     pins = {}
 
-    # substrate ties: bottom rail and two columns around the nmos devices
-    vss_rail = rails(p, -2.0, 34.3, 0.3, "ptap1")
-    p.pcell("ptap1", {"w": um(1.0), "l": um(23.3)}, pya.DTrans(pya.DVector(-2.0, 1.9)))
-    p.box("Metal1", -2.0, 0.3, -1.0, 25.2)
-    p.pcell("ptap1", {"w": um(1.0), "l": um(23.3)}, pya.DTrans(pya.DVector(33.3, 1.9)))
-    p.box("Metal1", 33.3, 0.3, 34.3, 25.2)
+    # current-source units on the vss rail, both cascodes over the tail unit
+    sink_unit = Mos(p, "nmos", SINK_UNIT_W, SINK_UNIT_L, SINK_NG, 0.0, 2.0)
+    tail_x0 = max(mos_width(SINK_NG, SINK_UNIT_L) + 1.0, 21.0)
+    tail_unit = Mos(p, "nmos", TAIL_UNIT_W, TAIL_UNIT_L, TAIL_NG, tail_x0, 2.0)
+    sink_cascode = Mos(p, "nmos", SINK_CASCODE_W, SINK_CASCODE_L, SINK_NG, tail_x0, 5.6)
+    tail_cascode = Mos(p, "nmos", TAIL_CASCODE_W, TAIL_CASCODE_L, TAIL_NG,
+                       tail_x0 + mos_width(SINK_NG, SINK_CASCODE_L) + 0.7, 5.6)
+    if sink_cascode.height != tail_cascode.height:
+        raise ValueError("the cascodes share one gate bar, so their fingers must be equally wide")
+    right_edge = max(tail_x0 + mos_width(TAIL_NG, TAIL_UNIT_L),
+                     tail_cascode.trans.disp.x + mos_width(TAIL_NG, TAIL_CASCODE_L))
+    vbn_x = right_edge - 0.9
+    inp_x = right_edge - 0.2
+    out_x = right_edge + 0.6
+    cascode_top = 5.6 + sink_cascode.height
+
+    # substrate ties: bottom rail and a column each side of the nmos devices
+    column_top = max(cascode_top, 25.6) + 0.4
+    vss_rail = rails(p, -2.0, right_edge + 1.9, 0.3, "ptap1")
+    for x in (-2.0, right_edge + 0.9):
+        p.pcell("ptap1", {"w": um(1.0), "l": um(column_top - 1.9)}, pya.DTrans(pya.DVector(x, 1.9)))
+        p.box("Metal1", x, 0.3, x + 1.0, column_top)
     pins["vss"] = [(vss_rail.to_itype(layout.dbu), "Metal1")]
 
-    # current-source units, sources on the vss rail
-    sink_unit = Mos(p, "nmos", SINK_UNIT_W, SINK_UNIT_L, SINK_NG, 0.0, 2.0)
-    tail_unit = Mos(p, "nmos", TAIL_UNIT_W, TAIL_UNIT_L, TAIL_NG, 23.2, 2.0)
     for device in (sink_unit, tail_unit):
         for index in range(0, len(device.strips), 2):
             device.stretch(index, 1.5)
-    unit_bar = sink_unit.gate_bar(right=31.7)
+    unit_bar = sink_unit.gate_bar(right=vbn_x + 0.2)
     tail_unit.gate_bar()
-
-    # cascodes over the tail unit
-    sink_cascode = Mos(p, "nmos", SINK_CASCODE_W, SINK_CASCODE_L, SINK_NG, 23.2, 5.6)
-    tail_cascode = Mos(p, "nmos", TAIL_CASCODE_W, TAIL_CASCODE_L, TAIL_NG, 28.6, 5.6)
     for device in (sink_cascode, tail_cascode):
         for index in range(0, len(device.strips), 2):
             device.stretch(index, 5.30)
-    p.box("Metal1", sink_cascode.strip_x(0).x - 0.08, 5.04, sink_cascode.strip_x(4).x + 0.08, 5.30)
-    p.box("Metal1", 27.45, 5.04, tail_cascode.strip_x(2).x + 0.08, 5.30)
-    cascode_bar = sink_cascode.gate_bar(right=31.7)
+        last = len(device.strips) - 1 - (len(device.strips) - 1) % 2
+        p.box("Metal1", device.strip_x(0).x - 0.08, 5.04, device.strip_x(last).x + 0.08, 5.30)
+    cascode_bar = sink_cascode.gate_bar(right=vbn_x + 0.2)
     tail_cascode.gate_bar()
 
-    # sink_x and tail_x
-    drains = [sink_unit.tap(index, 3.0) for index in range(1, len(sink_unit.strips), 2)]
-    p.wire("Metal2", drains[0], 3.0, 23.79, 3.0)
-    p.wire("Metal2", 23.79, 3.0, 23.79, 5.105)
-    p.via(23.79, 5.105, "Metal1", "Metal2")
-    x = tail_unit.tap(1, 3.0)
-    p.wire("Metal2", x, 3.0, x, 5.105)
+    # sink_x and tail_x, each from the unit's drains up onto its cascode's source bus
+    drains = [sink_unit.tap(index, 3.1) for index in range(1, len(sink_unit.strips), 2)]
+    x = (sink_cascode.strip_x(0).x + sink_cascode.strip_x(1).x) / 2
+    p.wire("Metal2", drains[0], 3.1, x, 3.1)
+    p.wire("Metal2", x, 3.1, x, 5.105)
+    p.via(x, 5.105, "Metal1", "Metal2")
+    start = tail_unit.tap(1, 2.4)
+    x = (tail_cascode.strip_x(0).x + tail_cascode.strip_x(1).x) / 2
+    p.wire("Metal2", start, 2.4, x, 2.4)
+    p.wire("Metal2", x, 2.4, x, 5.105)
     p.via(x, 5.105, "Metal1", "Metal2")
 
     # vbn down the right side
-    p.via(31.5, unit_bar.center().y, "Metal1", "Metal3")
-    p.via(31.5, cascode_bar.center().y, "Metal1", "Metal3")
+    p.via(vbn_x, unit_bar.center().y, "Metal1", "Metal3")
+    p.via(vbn_x, cascode_bar.center().y, "Metal1", "Metal3")
 
     # input pair: columns A B B A, self-cascoded, sources on one tail bus
     columns = [0.0, 4.6, 9.2, 13.8]
@@ -244,9 +264,10 @@ def draw(layout, name="ota"):
     bottoms, tops = [], []
     for xc in columns:
         bottom = Mos(p, "nmos", PAIR_BOTTOM_W / 2, PAIR_BOTTOM_L, 1, xc, 6.0)
-        top = Mos(p, "nmos", PAIR_TOP_W / 2, PAIR_TOP_L, 1, xc + bottom.strips[1].left - 0.07, 12.4)
+        joint = bottom.strips[1]
+        top = Mos(p, "nmos", PAIR_TOP_W / 2, PAIR_TOP_L, 1, xc + joint.left - 0.07, 12.4)
         bottom.stretch(0, 5.70)
-        p.box("Metal1", bottom.strips[1].left + xc, 10.0, bottom.strips[1].right + xc, 12.4)
+        p.box("Metal1", xc + joint.left, 6.0 + bottom.height, xc + joint.right, 12.4)
         bottom.gate_bar()
         top.gate_bar()
         bottoms.append(bottom)
@@ -291,60 +312,73 @@ def draw(layout, name="ota"):
     for x in (gate_lines[1], gate_lines[2]):
         p.wire("Metal3", x, bottoms[1].gate_y(), x, 24.4)
         p.via(x, 24.4, "Metal3", "Metal4")
-    inp_x = 32.2
     p.wire("Metal4", gate_lines[1], 24.4, inp_x, 24.4)
     p.via(inp_x, 24.4, "Metal3", "Metal4")
 
-    # mirror load, flipped so sources face the vdd rail
-    p.box("NWell", 2.0, 26.4, 32.2, 37.6)
-    vdd_rail = rails(p, 2.5, 31.7, 36.0, "ntap1")
+    # pmos band: mirror load and second stage, flipped so the sources face the vdd rail
+    band = max(cascode_top, 25.6)
+    pmos_bottom = band + 1.6
+    bar_y = pmos_bottom - 0.38
+    stage2_height = STAGE2_W / STAGE2_NG
+    pmos_top = pmos_bottom + max(MIRROR_W / 2, stage2_height)
+    rail_y = pmos_top + 0.8
+    p.box("NWell", 2.0, band + 0.8, right_edge - 0.2, rail_y + 1.6)
+    vdd_rail = rails(p, 2.5, right_edge - 0.7, rail_y, "ntap1")
     p.box("Metal1", -3.2, vdd_rail.bottom, vdd_rail.left, vdd_rail.top)
     pins["vdd"] = [(pya.DBox(-3.2, vdd_rail.bottom, -2.2, vdd_rail.top).to_itype(layout.dbu), "Metal1")]
+
+    # mirror load, columns A B B A
     loads = []
-    for index, xc in enumerate([3.0, 5.6, 8.2, 10.8]):
-        load = Mos(p, "pmos", MIRROR_W / 2, MIRROR_L, 1, xc, 31.2, flip=True)
+    for xc in [3.0, 5.6, 8.2, 10.8]:
+        load = Mos(p, "pmos", MIRROR_W / 2, MIRROR_L, 1, xc, pmos_bottom + MIRROR_W / 2, flip=True)
         load.gate_bar()
-        load.stretch(0, 36.0)
+        load.stretch(0, rail_y)
         loads.append(load)
-    mirror_bar = p.box("Metal1", loads[0].point(loads[0].gates[0].center().x, 0).x - 0.13, 26.69, mirror_x + 0.2, 26.95)
+    left = loads[0].point(loads[0].gates[0].center().x, 0).x - 0.13
+    mirror_bar = p.box("Metal1", left, bar_y - 0.13, mirror_x + 0.2, bar_y + 0.13)
     for i in (0, 3):
-        loads[i].stretch(1, 26.95)
-    xs = [loads[i].tap(1, 29.0) for i in (1, 2)]
-    p.wire("Metal2", xs[0], 29.0, first_x, 29.0)
-    p.via(first_x, 29.0, "Metal2", "Metal3")
-    p.wire("Metal3", mirror_x, 21.5, mirror_x, mirror_bar.center().y)
-    p.via(mirror_x, mirror_bar.center().y, "Metal1", "Metal3")
+        loads[i].stretch(1, mirror_bar.top)
+    xs = [loads[i].tap(1, pmos_bottom + 1.8) for i in (1, 2)]
+    p.wire("Metal2", xs[0], pmos_bottom + 1.8, first_x, pmos_bottom + 1.8)
+    p.via(first_x, pmos_bottom + 1.8, "Metal2", "Metal3")
+    p.wire("Metal3", mirror_x, 21.5, mirror_x, bar_y)
+    p.via(mirror_x, bar_y, "Metal1", "Metal3")
 
     # second stage
-    stage2 = Mos(p, "pmos", STAGE2_W, STAGE2_L, STAGE2_NG, 23.0, 35.2, flip=True)
-    stage2_bar = stage2.gate_bar(left=22.5)
+    stage2_x = right_edge - 2.2 - mos_width(STAGE2_NG, STAGE2_L)
+    stage2 = Mos(p, "pmos", STAGE2_W, STAGE2_L, STAGE2_NG, stage2_x, pmos_bottom + stage2_height, flip=True)
+    stage2.gate_bar(left=stage2_x - 0.5)
     for index in range(0, len(stage2.strips), 2):
-        stage2.stretch(index, 36.0)
-    out_x = 33.0
-    xs = [stage2.tap(index, 33.0) for index in range(1, len(stage2.strips), 2)]
-    p.wire("Metal2", xs[0], 33.0, out_x, 33.0)
-    xs = [sink_cascode.tap(index, 24.5) for index in range(1, len(sink_cascode.strips), 2)]
-    p.wire("Metal2", xs[0], 24.5, out_x, 24.5)
-    for y in (33.0, 24.5):
+        stage2.stretch(index, rail_y)
+    tap_y = pmos_bottom + stage2_height - 2.2
+    xs = [stage2.tap(index, tap_y) for index in range(1, len(stage2.strips), 2)]
+    p.wire("Metal2", xs[0], tap_y, out_x, tap_y)
+    out_strap = cascode_top - 1.1
+    xs = [sink_cascode.tap(index, out_strap) for index in range(1, len(sink_cascode.strips), 2)]
+    p.wire("Metal2", xs[0], out_strap, out_x, out_strap)
+    for y in (tap_y, out_strap):
         p.via(out_x, y, "Metal2", "Metal3")
-    p.wire("Metal3", out_x, 0.0, out_x, 33.0)
+    p.wire("Metal3", out_x, 0.0, out_x, tap_y)
 
     # first: pair, mirror output, second-stage gate and the top plate
-    p.via(first_x, 26.82, "Metal3", "Metal4")
-    p.wire("Metal4", first_x, 26.82, 22.7, 26.82)
-    p.via(22.7, stage2_bar.center().y, "Metal1", "Metal4")
+    p.via(first_x, bar_y, "Metal3", "Metal4")
+    p.wire("Metal4", first_x, bar_y, stage2_x - 0.3, bar_y)
+    p.via(stage2_x - 0.3, bar_y, "Metal1", "Metal4")
 
-    # miller capacitor above the mirror, top plate on first
-    p.pcell("cmim", {"w": um(MILLER_W), "l": um(MILLER_L)}, pya.DTrans(pya.DVector(1.0, 39.0)))
-    p.wire("Metal3", first_x, 20.8, first_x, 37.0)
-    p.via(first_x, 37.0, "Metal3", "Metal5")
-    p.top_via(first_x, 37.0)
-    p.box("TopMetal1", first_x - 0.82, 37.0, first_x + 0.82, 40.0)
+    # miller capacitor above the pmos band, top plate on first
+    cap_y = rail_y + 3.0
+    p.pcell("cmim", {"w": um(MILLER_W), "l": um(MILLER_L)}, pya.DTrans(pya.DVector(1.0, cap_y)))
+    plate_right = 1.0 + MILLER_W + 0.6
+    via_y = rail_y + 1.0
+    p.wire("Metal3", first_x, 20.8, first_x, via_y)
+    p.via(first_x, via_y, "Metal3", "Metal5")
+    p.top_via(first_x, via_y)
+    p.box("TopMetal1", first_x - 0.82, via_y, first_x + 0.82, cap_y + 1.0)
 
     # nulling resistor, straight segments joined at alternate ends
     pitch = 0.7
     length = round(NULLING_L / NULLING_SEGMENTS, 2)
-    left = 35.5
+    left = right_edge + 3.1
     for index in range(NULLING_SEGMENTS):
         x = left + pitch * index
         p.pcell("rsil", {"w": um(NULLING_W), "l": um(length)}, pya.DTrans(pya.DVector(x, 2.0)))
@@ -354,15 +388,17 @@ def draw(layout, name="ota"):
     comp_x = left + pitch * (NULLING_SEGMENTS - 1) + 0.25
     comp_y = 2.0 + length + 0.2 if NULLING_SEGMENTS % 2 == 1 else 2.0 - 0.2
     p.via(comp_x, comp_y, "Metal1", "Metal5")
-    p.box("Metal5", 26.0, comp_y - 0.3, comp_x + 0.2, comp_y + 0.3)
+    p.box("Metal5", plate_right - 0.6, comp_y - 0.3, comp_x + 0.2, comp_y + 0.3)
+    plate_middle = cap_y + MILLER_L / 2
+    p.box("Metal5", plate_right - 0.6, min(comp_y, plate_middle), plate_right, max(comp_y, plate_middle))
     out_end = left + 0.25
     p.via(out_end, 1.8, "Metal1", "Metal2")
     p.wire("Metal2", out_x, 1.8, out_end, 1.8)
     p.via(out_x, 1.8, "Metal2", "Metal3")
 
     # vbn and inp to the top edge
-    top_edge = 66.0
-    p.wire("Metal3", 31.5, unit_bar.center().y, 31.5, top_edge)
+    top_edge = max(cap_y + MILLER_L + 1.0, comp_y + 1.0)
+    p.wire("Metal3", vbn_x, unit_bar.center().y, vbn_x, top_edge)
     p.wire("Metal3", inp_x, 24.4, inp_x, top_edge)
 
     def edge_pin(x, y, layer):
@@ -370,7 +406,7 @@ def draw(layout, name="ota"):
 
     pins["inn"] = [edge_pin(inn_left, 0.15, "Metal3")]
     pins["out"] = [edge_pin(out_x, 0.15, "Metal3")]
-    pins["vbn"] = [edge_pin(31.5, top_edge - 0.15, "Metal3")]
+    pins["vbn"] = [edge_pin(vbn_x, top_edge - 0.15, "Metal3")]
     pins["inp"] = [edge_pin(inp_x, top_edge - 0.15, "Metal3")]
     return cell, pins
 
