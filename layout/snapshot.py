@@ -1,5 +1,4 @@
 import os
-import sys
 
 import pya
 
@@ -11,6 +10,8 @@ view = pya.LayoutView()
 view.load_layout(source, 0)
 lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 view.load_layer_props(lyp)
+# texts off: the kit's cells carry device names that only clutter the picture
+view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
 box = view.box()
