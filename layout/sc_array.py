@@ -56,10 +56,13 @@ NET_TRACK0 = PMOS_Y + 2.6
 ARRAY_MARGIN = 1.2
 
 # net tracks, bottom to top; a pair shares one track between the left and right halves
+# Driven plates and summing-side plates are kept apart by a vss track, because a coupling from a
+# driven plate to any summing-side plate of the same amplifier adds to that capacitor's ratio.
 NET_TRACKS = [
     ("vss",), ("vdd",), ("vin",), ("out",), ("v1",),
-    ("clear_a", "clear_b"), ("n6", "alpha23_l"), ("alpha1_l", "alpha23_r"), ("alpha1_r", "alpha4_l"),
-    ("alpha4_r",), ("alpha5_l",), ("alpha5_r",),
+    ("clear_a", "clear_b"), ("n6", "alpha23_l"), ("alpha1_l", "alpha4_l"), ("alpha5_l",),
+    ("vss_shield",),
+    ("alpha1_r", "alpha23_r"), ("alpha4_r",), ("alpha5_r",),
     ("vcm",), ("sum1", "sum2"),
 ]
 
@@ -77,10 +80,12 @@ LEFT_DRIVEN = [
     ("alpha1_l_vcm", "alpha1_l", "vcm", "ph1", "ph1b"),
     ("alpha1_l_out", "alpha1_l", "out", "ph2", "ph2b"),
 ]
-RIGHT_DRIVEN = [
+RIGHT_INPUT = [
     ("alpha23_l_v1", "alpha23_l", "v1", "ph2", "ph2b"),
-    ("alpha23_l_out", "alpha23_l", "out", "ph1", "ph1b"),
     ("alpha4_l_vin", "alpha4_l", "vin", "ph2", "ph2b"),
+]
+RIGHT_DRIVEN = [
+    ("alpha23_l_out", "alpha23_l", "out", "ph1", "ph1b"),
     ("alpha4_l_vcm", "alpha4_l", "vcm", "ph1", "ph1b"),
     ("alpha5_l_out", "alpha5_l", "out", "ph2", "ph2b"),
     ("alpha5_l_vcm", "alpha5_l", "vcm", "ph1", "ph1b"),
@@ -106,18 +111,25 @@ PLATES = {
 
 # unit placement of each group inside its ring of dummies, bottom row first
 # Every capacitor's units are point-symmetric about the group's centre.
+# A dummy column keeps alpha1's driven plate, which carries out in ph2, away from sum1's units.
 LEFT_PATTERN = [
-    ["alpha1", "C_A", "alpha6", "alpha6", "C_A", "alpha1"],
-    ["alpha1", "C_A", "alpha6", "alpha6", "C_A", "alpha1"],
+    ["alpha1", "dummy", "C_A", "alpha6", "alpha6", "C_A", "dummy", "alpha1"],
+    ["alpha1", "dummy", "C_A", "alpha6", "alpha6", "C_A", "dummy", "alpha1"],
 ]
+# Each switched unit has only C_B units and dummies beside it, so every one meets the same neighbours.
 RIGHT_PATTERN = [
+    ["C_B", "alpha5", "C_B", "alpha23", "C_B", "alpha4", "C_B", "C_B"],
     ["C_B"] * 8,
-    ["C_B", "alpha5", "alpha23", "alpha4", "alpha4", "alpha23", "alpha5", "C_B"],
-    ["C_B"] * 8,
+    ["C_B", "C_B", "alpha4", "C_B", "alpha23", "C_B", "alpha5", "C_B"],
 ]
-# column of each group whose channel carries the plates up to the amplifier above
-LEFT_PIN_COLUMN = 2
-RIGHT_PIN_COLUMN = 1
+# lines up to the top edge, left to right, at the left edge, between the groups and at the right edge
+LEFT_EDGE = ["vdd", "vss", "v1", "vcm", "sum1"]
+MIDDLE_EDGE = ["vss", "vcm", "vdd"]
+RIGHT_EDGE = ["sum2", "vcm", "out", "vss", "vdd"]
+
+
+def grid(value):
+    return round(round(value / 0.005) * 0.005, 3)
 
 
 def load_kit():
@@ -248,10 +260,14 @@ def draw_well_group(drawing, x0, gates, well):
 
 
 def draw_switches(drawing, x0, groups):
+    """Well groups side by side; returns the centre of the free column after each."""
     x = x0
+    gaps = []
     for gates, well in groups:
-        x = draw_well_group(drawing, x, gates, well) + GATE_PITCH
-    return x
+        x = draw_well_group(drawing, x, gates, well)
+        gaps.append(x + GATE_PITCH / 2)
+        x += GATE_PITCH
+    return gaps
 
 
 class Group:
@@ -266,6 +282,7 @@ class Group:
             for column, cap in enumerate(names):
                 self.slots[row + 1][column + 1] = cap
         self.trims = {}
+        self.attached = set()
         self.x0, self.y0 = x0, y0
         self.check_units(table)
         self.place_trims(table)
@@ -285,21 +302,27 @@ class Group:
                                  f"the capacitor table asks for {entry.units}")
 
     def place_trims(self, table):
-        # each trim sits in the bottom dummy row under a column of its own capacitor
+        # each trim sits in the bottom dummy row under a column of its own capacitor, preferring one
+        # whose unit is in the lowest row and then a column near the group's edge
         own = {"delta": "alpha23"}
         for entry in table:
             if not entry.trim_w_um:
                 continue
             parent = own.get(entry.name, entry.name)
-            columns = [column for column in range(self.columns)
-                       if any(self.slots[row][column] == parent for row in range(1, self.rows - 1))]
-            if not columns:
+            candidates = []
+            for column in range(self.columns):
+                rows = [row for row in range(1, self.rows - 1) if self.slots[row][column] == parent]
+                if rows and self.slots[0][column] == "dummy":
+                    candidates.append((rows[0], min(column, self.columns - 1 - column), -column, column))
+            if not candidates:
+                if any(parent in row for row in self.slots):
+                    raise ValueError(f"{self.name} has no free slot for the trim of {entry.name}")
                 continue
-            free = [column for column in columns if self.slots[0][column] == "dummy"]
-            if not free:
-                raise ValueError(f"{self.name} has no free slot for the trim of {entry.name}")
-            self.slots[0][free[0]] = entry.name
-            self.trims[(0, free[0])] = (entry.trim_w_um, entry.trim_l_um)
+            column = min(candidates)[-1]
+            self.slots[0][column] = entry.name
+            self.trims[(0, column)] = (entry.trim_w_um, entry.trim_l_um)
+            if self.slots[1][column] == parent:
+                self.attached.add((0, column))
 
     def nets_of_column(self, column):
         tops, bottoms = [], []
@@ -309,8 +332,10 @@ class Group:
                 bottoms.append(bottom)
             if top != "vss" and top not in tops:
                 tops.append(top)
-        # bottom plates left, the vss line between, top plates right
-        return bottoms + ["vss"] + tops
+        # Top plates come first, beside the column's own bottom plates, then vss, the bottom plates
+        # and a vss shield beside the next column, so a summing-side line never runs along
+        # another capacitor's driven plate.
+        return tops + ["vss"] + bottoms + ["shield"]
 
     def width(self):
         return self.columns * self.pitch
@@ -322,56 +347,93 @@ class Group:
         return self.x0 + column * self.pitch + 6.3 + CHANNEL_LINE_PITCH * self.channel_nets[column].index(net)
 
 
-def draw_group(drawing, group, table, pin_column, top_y):
+def draw_attached_trim(drawing, group, row, column, size, unit):
+    """A trim right below a unit of its own capacitor, joined to that unit's plates."""
+    w, l = size
+    sx = group.x0 + column * group.pitch
+    sy = group.y0 + row * ROW_PITCH
+    x0 = grid(sx + 0.6 + (unit[0] - w) / 2)
+    y0 = grid(sy + 0.6 + unit[1] - l)
+    variant = drawing.pcell("cmim", {"w": round(w * 1e-6, 12), "l": round(l * 1e-6, 12)}, x0, y0)
+    plate = drawing.extent(variant, "Metal5").moved(x0, y0)
+    pad = drawing.extent(variant, "TopMetal1").moved(x0, y0)
+    above = sy + ROW_PITCH
+    drawing.box("Metal5", plate.left, plate.top - 0.1, plate.right, above + 0.1)
+    centre_x = grid(pad.center().x)
+    drawing.box("TopMetal1", centre_x - 0.82, pad.bottom, centre_x + 0.82, above + 0.6 + 0.425 + 0.5)
+
+
+def draw_group(drawing, group, table):
     sizes = {entry.name: (entry.unit_w_um, entry.unit_l_um) for entry in table}
     unit = sizes["C_A"]
     reach = {}
     for row in range(group.rows):
         for column in range(group.columns):
             cap = group.slots[row][column]
+            if (row, column) in group.attached:
+                draw_attached_trim(drawing, group, row, column, group.trims[(row, column)], unit)
+                continue
             w, l = group.trims.get((row, column), sizes.get(cap, unit))
             sx = group.x0 + column * group.pitch
             sy = group.y0 + row * ROW_PITCH
-            variant = drawing.pcell("cmim", {"w": round(w * 1e-6, 12), "l": round(l * 1e-6, 12)}, sx + 0.6, sy + 0.6)
-            plate = drawing.extent(variant, "Metal5").moved(sx + 0.6, sy + 0.6)
-            pad = drawing.extent(variant, "TopMetal1").moved(sx + 0.6, sy + 0.6)
+
+            # a trim on its own is centred on the unit's place and wired exactly as a unit is
+            x0 = grid(sx + 0.6 + (unit[0] - w) / 2)
+            y0 = grid(sy + 0.6 + (unit[1] - l) / 2)
+            variant = drawing.pcell("cmim", {"w": round(w * 1e-6, 12), "l": round(l * 1e-6, 12)}, x0, y0)
+            plate = drawing.extent(variant, "Metal5").moved(x0, y0)
+            pad = drawing.extent(variant, "TopMetal1").moved(x0, y0)
             top, bottom = PLATES[cap]
 
             # bottom plate: a tab out to its line
             x_bottom = group.line_x(column, bottom)
             tab_y = sy + 0.5
-            drawing.box("Metal5", plate.right - 0.1, tab_y - 0.25, x_bottom + 0.2, tab_y + 0.25)
+            drawing.box("Metal5", plate.right - 0.5, tab_y - 0.25, plate.right, plate.bottom + 0.1)
+            drawing.box("Metal5", plate.right - 0.5, tab_y - 0.25, x_bottom + 0.2, tab_y + 0.25)
             drawing.via(x_bottom, tab_y, 4, 5)
             reach[(column, bottom)] = max(reach.get((column, bottom), 0), tab_y)
 
             # top plate: a TopMetal1 stub to a TopVia1 on an island, then down to its line
             x_top = group.line_x(column, top)
             via_x = sx + 6.45
-            centre_y = pad.center().y
+            centre_y = grid(sy + 0.6 + unit[1] / 2)
             drawing.box("TopMetal1", pad.left, centre_y - 0.82, via_x + 0.63, centre_y + 0.82)
             drawing.square("TopVia1", via_x, centre_y, 0.42)
             drawing.box("Metal5", via_x - 0.31, centre_y - 0.31, max(via_x + 0.31, x_top + 0.2), centre_y + 0.31)
             drawing.via(x_top, centre_y, 4, 5)
             reach[(column, top)] = max(reach.get((column, top), 0), centre_y)
 
-    # channel lines down to the tracks; the pin column's plates run on up to the top edge
+    # shield lines the height of the group
+    for column in range(group.columns):
+        x = group.line_x(column, "shield")
+        drawing.box("Metal4", x - LINE / 2, group.y0, x + LINE / 2, group.y0 + group.height())
+        drawing.tap("vss", x, group.y0, from_below=False)
+
+    # channel lines down to the tracks
     for (column, net), y in reach.items():
         x = group.line_x(column, net)
-        end = top_y if column == pin_column and net != "vss" else y + 0.2
-        drawing.box("Metal4", x - LINE / 2, y, x + LINE / 2, end)
+        drawing.box("Metal4", x - LINE / 2, y, x + LINE / 2, y + 0.2)
         drawing.tap(net, x, y, from_below=False)
-        if end == top_y:
-            drawing.pins[net].append((pya.DBox(x - LINE / 2, top_y - 1.0, x + LINE / 2, top_y), "Metal4"))
+
+    # Every summing-side plate track runs the width of the group, so each driven plate's line
+    # crosses each of them the same number of times.
+    switched = {PLATES[cap][0] for row in group.slots for cap in row} - {"sum1", "sum2", "vss"}
+    if len(switched) > 1:
+        for net in switched:
+            drawing.taps[net] += [group.x0, group.x0 + group.width()]
 
 
-def draw_edge_lines(drawing, x0, top_y):
-    # vss, vcm and vdd up to the top edge
-    for index, net in enumerate(("vss", "vcm", "vdd")):
+def draw_edge_lines(drawing, x0, nets, top_y):
+    """Lines from the tracks up to the top edge, where the amplifiers above reach them."""
+    for index, net in enumerate(nets):
         x = x0 + index * EDGE_LINE_PITCH
         track = drawing.track_y[net]
         drawing.box("Metal4", x - LINE / 2, track, x + LINE / 2, top_y)
         drawing.tap(net, x, track, from_below=False)
         drawing.pins[net].append((pya.DBox(x - LINE / 2, top_y - 1.0, x + LINE / 2, top_y), "Metal4"))
+        if net == "vss":
+            drawing.via(x, drawing.track_y["vss_shield"], 3, 4)
+            drawing.taps.setdefault("vss_shield", []).append(x)
 
 
 def draw_tracks(drawing, width, left_limit):
@@ -383,14 +445,14 @@ def draw_tracks(drawing, width, left_limit):
                 raise ValueError(f"{net} drives no gate")
             continue
         left, right = min(xs) - 0.2, max(xs) + 0.2
-        if net in PHASES or net == "vin":
+        if net in PHASES:
             left = 0.0
         if net in PHASES:
             right = width
         if net not in shared and net not in PHASES and (left < left_limit < right):
             raise ValueError(f"track of {net} crosses into the other half")
         drawing.box("Metal3", left, y - LINE / 2, right, y + LINE / 2)
-        if net in PHASES or net == "vin":
+        if net in PHASES:
             drawing.pins[net].append((pya.DBox(0.0, y - LINE / 2, 1.0, y + LINE / 2), "Metal3"))
 
 
@@ -403,21 +465,27 @@ def draw(layout, table=None):
     last_track = plan_tracks(drawing)
 
     array_y = last_track + ARRAY_MARGIN + 0.6
-    left_x = 3.0
+    left_x = 0.6 + len(LEFT_EDGE) * EDGE_LINE_PITCH
     left = Group("C_A group", LEFT_PATTERN, table, left_x, array_y)
     right = Group("C_B group", RIGHT_PATTERN, table, 0.0, array_y)
     middle_x = left_x + left.width() + 0.6
-    right.x0 = middle_x + 3 * EDGE_LINE_PITCH + 0.6
-    width = right.x0 + right.width() + 3 * EDGE_LINE_PITCH + 0.6
+    right.x0 = middle_x + len(MIDDLE_EDGE) * EDGE_LINE_PITCH + 0.6
+    width = right.x0 + right.width() + len(RIGHT_EDGE) * EDGE_LINE_PITCH + 0.6
     top_y = array_y + max(left.height(), right.height())
 
-    draw_switches(drawing, left_x, [(LEFT_SUMMING, "vcm"), (LEFT_DRIVEN, "vdd")])
-    draw_switches(drawing, right.x0, [(RIGHT_DRIVEN, "vdd"), (RIGHT_SUMMING, "vcm")])
-    draw_group(drawing, left, table, LEFT_PIN_COLUMN, top_y)
-    draw_group(drawing, right, table, RIGHT_PIN_COLUMN, top_y)
-    draw_edge_lines(drawing, 0.6, top_y)
-    draw_edge_lines(drawing, middle_x + 0.3, top_y)
-    draw_edge_lines(drawing, right.x0 + right.width() + 0.3, top_y)
+    gaps = draw_switches(drawing, left_x, [(LEFT_SUMMING, "vcm"), (LEFT_DRIVEN, "vdd")])
+
+    # vin comes up from the bottom edge between the wells, clear of every summing-side line
+    drawing.tap("vin", gaps[0], 0.2, from_below=True)
+    drawing.pins["vin"].append((pya.DBox(gaps[0] - LINE / 2, 0.0, gaps[0] + LINE / 2, 1.0), "Metal2"))
+
+    # v1 and vin enter the right half at its first gates, so no sum2 line crosses them
+    draw_switches(drawing, right.x0, [(RIGHT_INPUT, "vdd"), (RIGHT_SUMMING, "vcm"), (RIGHT_DRIVEN, "vdd")])
+    draw_group(drawing, left, table)
+    draw_group(drawing, right, table)
+    draw_edge_lines(drawing, 0.6, LEFT_EDGE, top_y)
+    draw_edge_lines(drawing, middle_x + 0.3, MIDDLE_EDGE, top_y)
+    draw_edge_lines(drawing, right.x0 + right.width() + 0.3, RIGHT_EDGE, top_y)
     draw_tracks(drawing, width, middle_x + 1.2)
 
     missing = [port for port in PORTS if not drawing.pins[port]]
