@@ -15,6 +15,7 @@ def test_known_answer_in_both_node_orders(capsys):
     result = figures(capsys, "coupling_known.spice")
     assert result["coupling_v1_sum2_af"] == pytest.approx(42.5, abs=1e-6)
     assert result["coupling_out_sum1_af"] == pytest.approx(70.0, abs=1e-6)
+    assert result["coupling_alpha1_l_sum1_af"] == pytest.approx(25.0, abs=1e-6)
 
 
 def test_caps_to_a_third_net_and_inner_nets_are_ignored():
@@ -33,7 +34,8 @@ def test_spice_numbers():
 
 
 @pytest.mark.parametrize("name", ["coupling_missing_net.spice", "coupling_garbled.spice",
-                                  "coupling_truncated.spice", "no_such_netlist.spice"])
+                                  "coupling_truncated.spice", "coupling_no_plate.spice",
+                                  "no_such_netlist.spice"])
 def test_missing_net_or_bad_netlist_fails(name, capsys):
     assert coupling.main([CASES + name]) == 1
     assert capsys.readouterr().out == ""

@@ -2,7 +2,9 @@
 
 python3 -m ustab.coupling [NETLIST]
 
-NETLIST defaults to $SIGNOFF_NETLIST. Prints coupling_v1_sum2_af and coupling_out_sum1_af.
+NETLIST defaults to $SIGNOFF_NETLIST. Prints coupling_v1_sum2_af and coupling_out_sum1_af, and
+coupling_alpha1_l_sum1_af for alpha1's driven plate, which carries out while sum1 integrates and so
+acts on Q as out does.
 """
 
 import argparse
@@ -11,6 +13,9 @@ import re
 import sys
 
 PAIRS = (("v1", "sum2"), ("out", "sum1"))
+
+# inner nets of the array, as named in the flat netlist of the core and of the array alone
+DRIVEN_PLATE = ("xarray_alpha1_l", "alpha1_l")
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
@@ -84,6 +89,10 @@ def main(argv=None):
             capacitors, nets = read_netlist(handle.read())
         figures = {f"coupling_{first}_{second}_af": coupling(capacitors, nets, first, second) * 1e18
                    for first, second in PAIRS}
+        plate = next((net for net in DRIVEN_PLATE if net in nets), None)
+        if plate is None:
+            raise ValueError(f"none of {' '.join(DRIVEN_PLATE)} is in the netlist")
+        figures["coupling_alpha1_l_sum1_af"] = coupling(capacitors, nets, plate, "sum1") * 1e18
     except (OSError, ValueError) as error:
         sys.stderr.write(f"ustab.coupling: {error}\n")
         return 1
