@@ -348,19 +348,24 @@ class Group:
 
 
 def draw_attached_trim(drawing, group, row, column, size, unit):
-    """A trim right below a unit of its own capacitor, joined to that unit's plates."""
+    """A trim right below a unit of its own capacitor, on a common bottom plate.
+
+    The trim's MIM ends the minimum MIM space below the unit's, so its TopMetal1 strap to the unit's
+    plate is short and crosses little bottom plate outside the MIM.
+    """
     w, l = size
     sx = group.x0 + column * group.pitch
     sy = group.y0 + row * ROW_PITCH
+    above = sy + ROW_PITCH + 0.6
     x0 = grid(sx + 0.6 + (unit[0] - w) / 2)
-    y0 = grid(sy + 0.6 + unit[1] - l)
+    y0 = grid(above - 0.6 - l)
     variant = drawing.pcell("cmim", {"w": round(w * 1e-6, 12), "l": round(l * 1e-6, 12)}, x0, y0)
     plate = drawing.extent(variant, "Metal5").moved(x0, y0)
     pad = drawing.extent(variant, "TopMetal1").moved(x0, y0)
-    above = sy + ROW_PITCH
-    drawing.box("Metal5", plate.left, plate.top - 0.1, plate.right, above + 0.1)
-    centre_x = grid(pad.center().x)
-    drawing.box("TopMetal1", centre_x - 0.82, pad.bottom, centre_x + 0.82, above + 0.6 + 0.425 + 0.5)
+    drawing.box("Metal5", plate.left, plate.top - 0.1, plate.right, above)
+    # the strap is at least as wide as the pad, which leaves no notch under the unit's pad
+    half = max(0.82, pad.width() / 2)
+    drawing.box("TopMetal1", pad.center().x - half, pad.bottom, pad.center().x + half, above + 0.425 + 0.5)
 
 
 def draw_group(drawing, group, table):
@@ -415,11 +420,11 @@ def draw_group(drawing, group, table):
         drawing.box("Metal4", x - LINE / 2, y, x + LINE / 2, y + 0.2)
         drawing.tap(net, x, y, from_below=False)
 
-    # Every summing-side plate track runs the width of the group, so each driven plate's line
-    # crosses each of them the same number of times.
-    switched = {PLATES[cap][0] for row in group.slots for cap in row} - {"sum1", "sum2", "vss"}
+    # Both plate tracks of every switched capacitor run the width of the group, so each line of
+    # one capacitor crosses each track of another the same number of times.
+    switched = {PLATES[cap] for row in group.slots for cap in row if PLATES[cap][0] not in ("sum1", "sum2", "vss")}
     if len(switched) > 1:
-        for net in switched:
+        for net in {net for plates in switched for net in plates}:
             drawing.taps[net] += [group.x0, group.x0 + group.width()]
 
 
