@@ -122,10 +122,11 @@ RIGHT_PATTERN = [
     ["C_B"] * 8,
     ["C_B", "C_B", "alpha4", "C_B", "alpha23", "C_B", "alpha5", "C_B"],
 ]
-# lines up to the top edge, left to right, at the left edge, between the groups and at the right edge
+# lines up to the top edge, left to right, at the left edge, between the groups and at the right edge;
+# each summing node comes up at the left of its own group, where its amplifier sits above
 LEFT_EDGE = ["vdd", "vss", "v1", "vcm", "sum1"]
-MIDDLE_EDGE = ["vss", "vcm", "vdd"]
-RIGHT_EDGE = ["sum2", "vcm", "out", "vss", "vdd"]
+MIDDLE_EDGE = ["vcm", "vss", "vdd", "out", "vcm", "sum2"]
+RIGHT_EDGE = ["vss", "vcm", "vdd"]
 
 
 def grid(value):
