@@ -1,0 +1,131 @@
+"""Capacitor ratios of the extracted array with the wiring capacitance that acts as part of them.
+
+python3 -m ustab.wiring [NETLIST] [--prefix PREFIX]
+
+NETLIST defaults to $SIGNOFF_NETLIST. PREFIX names the array's inner nets (xarray_ in the flat netlist
+of the core, nothing in that of the array alone) and is found when not given.
+
+A wiring capacitance counts where its charge moves as a capacitor of the network does. OTA2 is read at
+the end of ph1 and OTA1 at the end of ph2, so:
+- out to sum2, out to any summing-side plate of OTA2, and alpha23's driven plate to sum2 act as C_B;
+- a driven plate of OTA2's group to any of its summing-side plates acts as part of that driven
+  plate's capacitor, since all of them switch together;
+- alpha4's and alpha5's driven plates to sum2 move no charge by the end of ph1 and are left out;
+- v1 to sum1 and v1 to alpha1's summing-side plate act as C_A, alpha1's own plates as alpha1, and
+  n6 or vin to sum1 as alpha6.
+Couplings that act on no single ratio (v1 to sum2, out and alpha1's driven plate to sum1, vin to sum2)
+are printed apart, in aF.
+"""
+
+import argparse
+import os
+import sys
+
+from ustab import coupling, solver
+
+GROUP_TWO = ("alpha23", "alpha4", "alpha5")
+TOP_NETS = ("sum1", "sum2", "v1", "out", "vin", "vcm", "vdd", "vss")
+
+
+def read(text):
+    """Device capacitance by (top, bottom) net pair and wiring capacitance by net pair, in fF."""
+    capacitors, nets = coupling.read_netlist(text)
+    wiring = {}
+    for first, second, farads in capacitors:
+        if first != second:
+            key = frozenset((first, second))
+            wiring[key] = wiring.get(key, 0.0) + farads * 1e15
+    devices = {}
+    for line in coupling.logical_lines(text):
+        tokens = line.lower().split()
+        if not tokens[0].startswith("x") or "cap_cmim" not in tokens:
+            continue
+        values = dict(token.split("=", 1) for token in tokens if "=" in token)
+        if "w" not in values or "l" not in values or tokens.index("cap_cmim") != 3:
+            raise ValueError(f"cap_cmim line without its two nets, w and l: {line}")
+        w = coupling.spice_number(values["w"]) * 1e6
+        l = coupling.spice_number(values["l"]) * 1e6
+        key = (tokens[1], tokens[2])
+        devices[key] = devices.get(key, 0.0) + solver.cap_cmim_ff(w, l)
+    return devices, wiring, nets
+
+
+def ratios(devices, wiring, nets, prefix=""):
+    """Drawn and wired ratios, as two dicts of alpha1 to alpha6, and the couplings apart in aF."""
+    def name(net):
+        return net if net in TOP_NETS else prefix + net
+
+    def device(top, bottom):
+        value = devices.get((name(top), name(bottom)), 0.0)
+        if value <= 0:
+            raise ValueError(f"no cap_cmim from {name(top)} to {name(bottom)}")
+        return value
+
+    def wire(first, second):
+        return wiring.get(frozenset((name(first), name(second))), 0.0)
+
+    for net in ("sum1", "sum2", "v1", "out", "alpha1_l", "alpha1_r", "n6"):
+        if name(net) not in nets:
+            raise ValueError(f"net {name(net)} is not in the netlist")
+
+    summing = [f"{cap}_r" for cap in GROUP_TWO]
+    drawn = {cap: device(f"{cap}_r", f"{cap}_l") for cap in GROUP_TWO}
+    drawn.update(C_B=device("sum2", "out"), C_A=device("sum1", "v1"),
+                 alpha1=device("alpha1_r", "alpha1_l"), alpha6=device("sum1", "n6"))
+
+    wired = dict(drawn)
+    wired["C_B"] += wire("out", "sum2") + wire("alpha23_l", "sum2") + sum(wire("out", plate) for plate in summing)
+    for cap in GROUP_TWO:
+        wired[cap] += sum(wire(f"{cap}_l", plate) for plate in summing)
+    wired["C_A"] += wire("v1", "sum1") + wire("v1", "alpha1_r")
+    wired["alpha1"] += wire("alpha1_l", "alpha1_r")
+    wired["alpha6"] += wire("n6", "sum1") + wire("vin", "sum1")
+
+    def alphas(values):
+        a2 = values["alpha23"] / values["C_B"]
+        return {"alpha1": values["alpha1"] / values["C_A"], "alpha2": a2, "alpha3": a2,
+                "alpha4": values["alpha4"] / values["C_B"], "alpha5": values["alpha5"] / values["C_B"],
+                "alpha6": values["alpha6"] / values["C_A"]}
+
+    apart = {"v1_sum2": wire("v1", "sum2"), "out_sum1": wire("out", "sum1"),
+             "alpha1_l_sum1": wire("alpha1_l", "sum1"), "vin_sum2": wire("vin", "sum2")}
+    return alphas(drawn), alphas(wired), {key: value * 1e3 for key, value in apart.items()}
+
+
+def find_prefix(nets):
+    for prefix in ("xarray_", ""):
+        if prefix + "alpha5_l" in nets:
+            return prefix
+    raise ValueError("the array's inner nets (alpha5_l) are not in the netlist")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ustab.wiring", description=__doc__.splitlines()[0])
+    parser.add_argument("netlist", nargs="?", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--prefix")
+    args = parser.parse_args(argv)
+    try:
+        if not args.netlist:
+            raise ValueError("no netlist given and SIGNOFF_NETLIST is not set")
+        with open(args.netlist) as handle:
+            devices, wiring, nets = read(handle.read())
+        prefix = find_prefix(nets) if args.prefix is None else args.prefix
+        drawn, wired, apart = ratios(devices, wiring, nets, prefix)
+        response = {label: solver.response(values) for label, values in (("drawn", drawn), ("wired", wired))}
+    except (OSError, ValueError) as error:
+        sys.stderr.write(f"ustab.wiring: {error}\n")
+        return 1
+    for key in ("alpha1", "alpha2", "alpha4", "alpha5", "alpha6"):
+        print(f"{key}_drawn = {drawn[key]:.6f}")
+        print(f"{key}_wired = {wired[key]:.6f}")
+    for label, result in response.items():
+        print(f"q_{label} = {result.q:.3f}")
+        print(f"f0_{label}_hz = {result.f0_hz:.2f}")
+        print(f"peak_{label}_db = {result.peak_gain_db:.3f}")
+    for key, value in apart.items():
+        print(f"coupling_{key}_af = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
