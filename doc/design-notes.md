@@ -142,3 +142,44 @@ reject_release 9 min (130 cycles), comparator 0.5 min and ota_loop 7 s. Ringdown
 plan's 8 minutes a corner. The whole `signoff run` (every bench at tt, ss_cold and ff_hot, eight runs
 at once on eight cores) took 44 minutes, most of it the three ringdown runs. Most of the time goes to the kit's PSP model: about 6 us a device evaluation,
 with 200 to 250 transistors and some 1100 timepoints a clock cycle. The item is listed in signoff/pending.
+
+## Plate tracks beside each other in the first drawn array
+
+In the first drawn sc_array the two plate tracks of every switched capacitor ran side by side on Metal3
+for some 50 um. A coupling from a driven plate to a summing-side plate of the same amplifier moves
+charge exactly as that capacitor does, so alpha5 grew by 6.8% and alpha2 by 3.8%, and alpha2 - alpha5
+went from 0.00698 to 0.00400. The ratios read from the extracted array (signoff extract, capacitance
+only, ustab/wiring.py) give Q = 89.5, f0 = 10187 Hz and +6.0 dB at the peak, against 50.0, 10000 Hz and
+0 dB for the devices alone. Driven-plate and summing-side tracks are now two groups with a vss track
+between them, and each channel of the unit groups carries its top-plate lines first, then vss, the
+bottom-plate lines and a vss shield beside the next column.
+
+## Alpha1's driven plate beside sum1's units
+
+Alpha1's driven plate carries out during ph2, when OTA1 integrates, so its coupling to sum1 damps the
+filter as a coupling from out does. With alpha1's units beside C_A and alpha6 it was 761 aF in the first
+cut (extracted array). A dummy column now stands on each side of alpha1's pair of columns, which leaves
+28 aF. ustab/coupling.py prints this coupling beside the two of the architecture.
+
+## Crossings of the switched-capacitor tracks
+
+A line of one switched capacitor that crosses a track of another adds to one of them, and the first
+order of the switch rows let alpha23's and alpha4's driven plates cross more summing-side lines than
+alpha5's. The tracks of all three capacitors now run the width of the C_B group, and the gates that
+bring v1 and vin in come first in the row, so every crossing count is equal and no sum2 line crosses v1
+or vin. An intermediate cut in which the vin track crossed the sum2 gates showed 118 aF from vin to sum2.
+
+## Wiring of the trims
+
+Every trim was first wired as a unit, through its own stub, island and lines, which cost about 0.36 fF
+each. A trim now sits under a unit of its own capacitor on a common bottom plate, with a short
+TopMetal1 strap to that unit, which costs about 0.21 fF. Delta carries this into alpha2 - alpha5, so
+the extracted array gives Q = 48.6, f0 = 9981 Hz and -0.12 dB at the peak (ustab/wiring.py). The
+solver can take these ratios into the trim sizes, since the remaining error is systematic.
+
+## Array pin under the second amplifier's supply drop
+
+With sum2 and out brought up between the groups, the top level's vdd drop for OTA2 (4 um left of its
+inverting input) landed on the Metal3 pad of the array's vss pin, and the core's LVS found vdd and vss
+shorted. The middle pins now start with vcm, which moves vss 0.8 um to the right; the core then
+matched (114 devices) and passed DRC.
