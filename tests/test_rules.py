@@ -1,3 +1,5 @@
+import os
+
 import klayout.db as db
 import pytest
 
@@ -149,3 +151,11 @@ def test_cell_must_be_the_netlists(tmp_path):
     netlist.write_text(".subckt other a b\n.ends other\n")
     assert rules.main([str(gds), "--netlist", str(netlist)]) == 1
     assert rules.main([str(gds), "--netlist", str(tmp_path / "none.spice")]) == 1
+
+
+@pytest.mark.parametrize("cell, count", [("metal1", 2), ("metaln", 8), ("topMetal2", 1)])
+def test_agrees_with_the_kits_quality_cells(cell, count):
+    # one M1.e and one M1.f, one Mn.e and one Mn.f on each of Metal2 to Metal5, and one TM2.bR, as the
+    # kit's own deck reports on the same cells
+    path = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.qa", "drc", "layers", "gds", "sg13g2_qacells.gds")
+    assert rules.measure(path, cell)[0]["wide_space_violations"] == count
