@@ -333,10 +333,10 @@ class Group:
                 bottoms.append(bottom)
             if top != "vss" and top not in tops:
                 tops.append(top)
-        # Top plates come first, beside the column's own bottom plates, then vss, the bottom plates
-        # and a vss shield beside the next column, so a summing-side line never runs along
-        # another capacitor's driven plate.
-        return tops + ["vss"] + bottoms + ["shield"]
+        # Top plates come first, beside the column's own bottom plates, then an empty place, the
+        # bottom plates and a vss shield beside the next column, so a summing-side line never runs
+        # along another capacitor's driven plate. Dummies tie to the shield.
+        return tops + ["space"] + bottoms + ["shield"]
 
     def width(self):
         return self.columns * self.pitch
@@ -345,6 +345,7 @@ class Group:
         return self.rows * ROW_PITCH
 
     def line_x(self, column, net):
+        net = "shield" if net == "vss" else net
         return self.x0 + column * self.pitch + 6.3 + CHANNEL_LINE_PITCH * self.channel_nets[column].index(net)
 
 
