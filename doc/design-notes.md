@@ -151,8 +151,8 @@ charge exactly as that capacitor does, so alpha5 grew by 6.8% and alpha2 by 3.8%
 went from 0.00698 to 0.00400. The ratios read from the extracted array (signoff extract, capacitance
 only, ustab/wiring.py) give Q = 89.5, f0 = 10187 Hz and +6.0 dB at the peak, against 50.0, 10000 Hz and
 0 dB for the devices alone. Driven-plate and summing-side tracks are now two groups with a vss track
-between them, and each channel of the unit groups carries its top-plate lines first, then vss, the
-bottom-plate lines and a vss shield beside the next column.
+between them, and each channel of the unit groups carries its top-plate lines first, then an empty
+place, the bottom-plate lines and a vss shield beside the next column.
 
 ## Alpha1's driven plate beside sum1's units
 
@@ -174,8 +174,16 @@ or vin. An intermediate cut in which the vin track crossed the sum2 gates showed
 Every trim was first wired as a unit, through its own stub, island and lines, which cost about 0.36 fF
 each. A trim now sits under a unit of its own capacitor on a common bottom plate, with a short
 TopMetal1 strap to that unit, which costs about 0.21 fF. Delta carries this into alpha2 - alpha5, so
-the extracted array gives Q = 48.6, f0 = 9981 Hz and -0.12 dB at the peak (ustab/wiring.py). The
+the extracted array gives Q = 48.7, f0 = 9963 Hz and -0.32 dB at the peak (ustab/wiring.py). The
 solver can take these ratios into the trim sizes, since the remaining error is systematic.
+
+## Summing-node load in the channels
+
+A vss line between the top-plate and bottom-plate lines of every channel put 45 fF from sum2 and 28 fF
+from sum1 to vss in the extracted array, against 5 fF estimated for the schematic, which lowers each
+amplifier's feedback factor. Leaving that place empty gives 21 fF and 14 fF. Dropping the place
+altogether gave 25 fF from out to sum2, which acts as C_B and moved f0 by -1.0%, so the empty place
+stays.
 
 ## Array pin under the second amplifier's supply drop
 
