@@ -443,7 +443,7 @@ def draw_edge_lines(drawing, x0, nets, top_y):
             drawing.taps.setdefault("vss_shield", []).append(x)
 
 
-def draw_tracks(drawing, width, left_limit):
+def draw_tracks(drawing, left_limit):
     shared = {net for nets in NET_TRACKS if len(nets) == 1 for net in nets}
     for net, y in drawing.track_y.items():
         xs = drawing.taps.get(net)
@@ -454,8 +454,6 @@ def draw_tracks(drawing, width, left_limit):
         left, right = min(xs) - 0.2, max(xs) + 0.2
         if net in PHASES:
             left = 0.0
-        if net in PHASES:
-            right = width
         if net not in shared and net not in PHASES and (left < left_limit < right):
             raise ValueError(f"track of {net} crosses into the other half")
         drawing.box("Metal3", left, y - LINE / 2, right, y + LINE / 2)
@@ -477,7 +475,6 @@ def draw(layout, table=None):
     right = Group("C_B group", RIGHT_PATTERN, table, 0.0, array_y)
     middle_x = left_x + left.width() + 0.6
     right.x0 = middle_x + len(MIDDLE_EDGE) * EDGE_LINE_PITCH + 0.6
-    width = right.x0 + right.width() + len(RIGHT_EDGE) * EDGE_LINE_PITCH + 0.6
     top_y = array_y + max(left.height(), right.height())
 
     gaps = draw_switches(drawing, left_x, [(LEFT_SUMMING, "vcm"), (LEFT_DRIVEN, "vdd")])
@@ -493,7 +490,7 @@ def draw(layout, table=None):
     draw_edge_lines(drawing, 0.6, LEFT_EDGE, top_y)
     draw_edge_lines(drawing, middle_x + 0.3, MIDDLE_EDGE, top_y)
     draw_edge_lines(drawing, right.x0 + right.width() + 0.3, RIGHT_EDGE, top_y)
-    draw_tracks(drawing, width, middle_x + 1.2)
+    draw_tracks(drawing, middle_x + 1.2)
 
     missing = [port for port in PORTS if not drawing.pins[port]]
     if missing:
