@@ -194,3 +194,52 @@ and their pSD layers left a gap under 0.31 um. The columns now start 0.5 um abov
 Vias placed midway between two source strips, and the vss straps spread along a rail, fell off the
 drawing grid once the rail's width followed the finger counts (96 off-grid shapes in the core). Every
 shape is now snapped to 5 nm, and every via by its centre, so that its cut stays 0.19 um wide.
+
+## Plate tracks beside each other in the first drawn array
+
+In the first drawn sc_array the two plate tracks of every switched capacitor ran side by side on Metal3
+for some 50 um. A coupling from a driven plate to a summing-side plate of the same amplifier moves
+charge exactly as that capacitor does, so alpha5 grew by 6.8% and alpha2 by 3.8%, and alpha2 - alpha5
+went from 0.00698 to 0.00400. The ratios read from the extracted array (signoff extract, capacitance
+only, ustab/wiring.py) give Q = 89.5, f0 = 10187 Hz and +6.0 dB at the peak, against 50.0, 10000 Hz and
+0 dB for the devices alone. Driven-plate and summing-side tracks are now two groups with a vss track
+between them, and each channel of the unit groups carries its top-plate lines first, then an empty
+place, the bottom-plate lines and a vss shield beside the next column.
+
+## Alpha1's driven plate beside sum1's units
+
+Alpha1's driven plate carries out during ph2, when OTA1 integrates, so its coupling to sum1 damps the
+filter as a coupling from out does. With alpha1's units beside C_A and alpha6 it was 761 aF in the first
+cut (extracted array). A dummy column now stands on each side of alpha1's pair of columns, which leaves
+28 aF. ustab/coupling.py prints this coupling beside the two of the architecture.
+
+## Crossings of the switched-capacitor tracks
+
+A line of one switched capacitor that crosses a track of another adds to one of them, and the first
+order of the switch rows let alpha23's and alpha4's driven plates cross more summing-side lines than
+alpha5's. The tracks of all three capacitors now run the width of the C_B group, and the gates that
+bring v1 and vin in come first in the row, so every crossing count is equal and no sum2 line crosses v1
+or vin. An intermediate cut in which the vin track crossed the sum2 gates showed 118 aF from vin to sum2.
+
+## Wiring of the trims
+
+Every trim was first wired as a unit, through its own stub, island and lines, which cost about 0.36 fF
+each. A trim now sits under a unit of its own capacitor on a common bottom plate, with a short
+TopMetal1 strap to that unit, which costs about 0.21 fF. Delta carries this into alpha2 - alpha5, so
+the extracted array gives Q = 48.7, f0 = 9963 Hz and -0.32 dB at the peak (ustab/wiring.py). The
+solver can take these ratios into the trim sizes, since the remaining error is systematic.
+
+## Summing-node load in the channels
+
+A vss line between the top-plate and bottom-plate lines of every channel put 45 fF from sum2 and 28 fF
+from sum1 to vss in the extracted array, against 5 fF estimated for the schematic, which lowers each
+amplifier's feedback factor. Leaving that place empty gives 21 fF and 14 fF. Dropping the place
+altogether gave 25 fF from out to sum2, which acts as C_B and moved f0 by -1.0%, so the empty place
+stays.
+
+## Array pin under the second amplifier's supply drop
+
+With sum2 and out brought up between the groups, the top level's vdd drop for OTA2 (4 um left of its
+inverting input) landed on the Metal3 pad of the array's vss pin, and the core's LVS found vdd and vss
+shorted. The middle pins now start with vcm, which moves vss 0.8 um to the right; the core then
+matched (114 devices) and passed DRC.
