@@ -2,11 +2,12 @@ ota_loop: loop gain of each OTA with its switched capacitor network, in each pha
 .include ../ip/ota.sp
 .include ../ip/bias.sp
 .include ../ip/sc_array.sp
+.include ../ip/comparator.sp
 
 * one copy of the core with its phases held static
 * Both summing nodes get 1 GH from their OTA output as a DC path. A resistor of 1 GOhm or more let the
 * switches' junction leakage at ff_hot (0.1 to 0.8 nA) pull the outputs down to 0.15 V.
-.subckt core vdd p1 p1b p2 p2b g1 s1 g2 s2 v1 out vcm
+.subckt core vdd p1 p1b p2 p2b g1 s1 g2 s2 v1 out vcm th
 vsupply_ref supply_ref 0 {vdd}
 iref supply_ref iref 1u
 vcm_source vcm_source 0 {vdd/2}
@@ -19,21 +20,38 @@ xota2 vcm g2 out vbn vdd 0 ota
 xarray vin vcm v1 out s1 s2 p1 p1b p2 p2b p1 p1b p2 p2b 0 vdd 0 vdd vdd 0 sc_array
 ldc1 v1 s1 1G
 ldc2 out s2 1G
-ccomparator out 0 15f
+
+* comparator on out, clocked by the ph2 line
+* phc is low through ph1 (precharge) and high for nearly all of ph2 (decided), so each case
+* sees the input pair in the state it has in that phase
+rth th vth 10k
+xcomparator out vth p2 hit vdd 0 comparator
 .ends core
 
 vdd vdd 0 {vdd}
+
+* thresholds
+* In ph2 the operating point of the clocked latch lands on its metastable point, whose input
+* capacitance no phase shows, so the ph2 cases hold inn at 0 V. The latch then has one state,
+* in which the pair's inp device is on with source and drain discharged, as after any decision.
+vth_quiet th_quiet 0 {vdd/2+0.03}
+vth_decided th_decided 0 0
+
+* At ss_cold the weak comparator tails leave that state with no operating point at all (gmin and
+* source stepping fail). 1 TOhm from every node to ground lets it converge; at the loop's
+* crossover of 0.6 to 2 MHz it is five decades above the impedance of any node.
+.options rshunt=1e12
 
 * cases
 * The OTA under test has its inverting gate g apart from its summing node s, and o is its output.
 * The other OTA's gate is its summing node.
 
-xota1_ph1 vdd vdd 0 0 vdd g_ota1_ph1 s_ota1_ph1 sum2_ota1_ph1 sum2_ota1_ph1 o_ota1_ph1 out_ota1_ph1 cm_ota1_ph1 core
-xota1_ph2 vdd 0 vdd vdd 0 g_ota1_ph2 s_ota1_ph2 sum2_ota1_ph2 sum2_ota1_ph2 o_ota1_ph2 out_ota1_ph2 cm_ota1_ph2 core
-xota2_ph1 vdd vdd 0 0 vdd sum1_ota2_ph1 sum1_ota2_ph1 g_ota2_ph1 s_ota2_ph1 v1_ota2_ph1 o_ota2_ph1 cm_ota2_ph1 core
-xota2_ph2 vdd 0 vdd vdd 0 sum1_ota2_ph2 sum1_ota2_ph2 g_ota2_ph2 s_ota2_ph2 v1_ota2_ph2 o_ota2_ph2 cm_ota2_ph2 core
-xota2_ph1_load vdd vdd 0 0 vdd sum1_ota2_ph1_load sum1_ota2_ph1_load g_ota2_ph1_load s_ota2_ph1_load v1_ota2_ph1_load o_ota2_ph1_load cm_ota2_ph1_load core
-xota2_ph2_load vdd 0 vdd vdd 0 sum1_ota2_ph2_load sum1_ota2_ph2_load g_ota2_ph2_load s_ota2_ph2_load v1_ota2_ph2_load o_ota2_ph2_load cm_ota2_ph2_load core
+xota1_ph1 vdd vdd 0 0 vdd g_ota1_ph1 s_ota1_ph1 sum2_ota1_ph1 sum2_ota1_ph1 o_ota1_ph1 out_ota1_ph1 cm_ota1_ph1 th_quiet core
+xota1_ph2 vdd 0 vdd vdd 0 g_ota1_ph2 s_ota1_ph2 sum2_ota1_ph2 sum2_ota1_ph2 o_ota1_ph2 out_ota1_ph2 cm_ota1_ph2 th_decided core
+xota2_ph1 vdd vdd 0 0 vdd sum1_ota2_ph1 sum1_ota2_ph1 g_ota2_ph1 s_ota2_ph1 v1_ota2_ph1 o_ota2_ph1 cm_ota2_ph1 th_quiet core
+xota2_ph2 vdd 0 vdd vdd 0 sum1_ota2_ph2 sum1_ota2_ph2 g_ota2_ph2 s_ota2_ph2 v1_ota2_ph2 o_ota2_ph2 cm_ota2_ph2 th_decided core
+xota2_ph1_load vdd vdd 0 0 vdd sum1_ota2_ph1_load sum1_ota2_ph1_load g_ota2_ph1_load s_ota2_ph1_load v1_ota2_ph1_load o_ota2_ph1_load cm_ota2_ph1_load th_quiet core
+xota2_ph2_load vdd 0 vdd vdd 0 sum1_ota2_ph2_load sum1_ota2_ph2_load g_ota2_ph2_load s_ota2_ph2_load v1_ota2_ph2_load o_ota2_ph2_load cm_ota2_ph2_load th_decided core
 
 * extra load allowed on out
 cload_ota2_ph1_load o_ota2_ph1_load 0 0.5p

@@ -1,6 +1,9 @@
 comparator trip point alone, for the mismatch set
 .include ../ip/comparator.sp
 
+* the decision's regeneration stopped one mismatch sample in ten with timestep too small at 1e-4
+.options reltol=1e-5
+
 .param offset=0
 .csparam half={vdd/2}
 

@@ -6,11 +6,15 @@
 let low = -0.04
 let high = 0.04
 let count = 0
+let failed = 0
 while count < 12
   let middle = (low + high) / 2
   alterparam offset = $&middle
   reset
   tran 20n $search_stop
+  if time[length(time) - 1] < ($search_stop * 0.999)
+    let failed = 1
+  end
   let decided = v(hit)[length(v(hit)) - 1]
   if decided > half
     let high = middle
@@ -22,10 +26,15 @@ while count < 12
 end
 let trip = (low + high) / 2
 
-* a search that ends at a bound has found no trip point, so it prints none
-if abs(trip) < 0.0395
-  let trip_mv = trip * 1e3
-  echo "trip_mv = $&trip_mv"
+* a search that ends at a bound, or whose runs stopped early, has found no trip point, so it
+* prints none
+if failed
+  echo "a run of the trip search stopped before its end"
 else
-  echo "trip search ended at its bound of 40 mV"
+  if abs(trip) < 0.0395
+    let trip_mv = trip * 1e3
+    echo "trip_mv = $&trip_mv"
+  else
+    echo "trip search ended at its bound of 40 mV"
+  end
 end

@@ -5,9 +5,9 @@
 xdecouple inn vss cap_cmim w=25.8u l=25.8u
 
 * input pair
-* 12 um x 1.5 um each, about 1.3 mV sigma of offset for the pair
-xinp left inp tail vss sg13_lv_nmos w=12u l=2u ng=1
-xinn right inn tail vss sg13_lv_nmos w=12u l=2u ng=1
+* 16 um x 2 um each, with the latch below, 0.87 mV sigma of trip point over the mismatch set
+xinp left inp tail vss sg13_lv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xinn right inn tail vss sg13_lv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * clocked tail
 * a weak tail stretches the kickback of the pair over tens of ns, much longer than the
@@ -16,10 +16,11 @@ xtail tail clk vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.
 
 * cross-coupled latch
 * outn falls first when inp is above inn
-xlatchnleft outn outp left vss sg13_lv_nmos w=2u l=1u ng=1
-xlatchnright outp outn right vss sg13_lv_nmos w=2u l=1u ng=1
-xlatchpleft outn outp vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-xlatchpright outp outn vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+* 2 um x 1 um, since 1 um x 0.5 um devices added about 1 mV sigma referred to the input
+xlatchnleft outn outp left vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlatchnright outp outn right vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlatchpleft outn outp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlatchpright outp outn vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * precharge
 xprechargeoutn outn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
