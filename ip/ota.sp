@@ -15,29 +15,29 @@ xm3 mirror mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68
 xm4 first mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * second stage
-* five fingers of the load device, at its current density for no systematic offset, in weak
+* four fingers of the load device, at its current density for no systematic offset, in weak
 * inversion for swing; junction areas of the fingered devices come from the kit's ng formula
-xm6 out first vdd vdd sg13_lv_pmos w=40u l=1u ng=5
+xm6 out first vdd vdd sg13_lv_pmos w=32u l=1u ng=4
 
 * tail, two units of the bias reference
-* The units are self-cascoded like the reference in bias, so 1 uA and 2.5 uA hold within 4% at every
+* The units are self-cascoded like the reference in bias, so 1 uA and 2 uA hold within 4% at every
 * corner. The bottom device is wide enough for 0.12 V of output at ss_cold and narrow enough to keep
 * vbn at 0.17 V (5 kT/q) at ff_hot, where a wider one leaves the reference diode out of saturation.
 xmta tail_x vbn vss vss sg13_lv_nmos w=4u l=4u ng=2
 xmtb tail vbn tail_x vss sg13_lv_nmos w=40u l=0.5u ng=2
 
-* second stage sink, five units as fingers
-xmsa sink_x vbn vss vss sg13_lv_nmos w=10u l=4u ng=5
-xmsb out vbn sink_x vss sg13_lv_nmos w=100u l=0.5u ng=5
+* second stage sink, four units as fingers, 2 uA
+xmsa sink_x vbn vss vss sg13_lv_nmos w=8u l=4u ng=4
+xmsb out vbn sink_x vss sg13_lv_nmos w=80u l=0.5u ng=4
 
 * miller compensation
 * 1 pF sets the unity-gain bandwidth near 2 MHz with gm1 at 0.5 uA. The top plate is on the
 * first stage output, and the resistor sits on the output side, where its substrate capacitance
-* does little harm. 1.4 mm of rsil is 19 kOhm, about 1.2/gm6 at tt and above 1/gm6 at every corner,
+* does little harm. 1.75 mm of rsil is about 24 kOhm, above 1/gm6 at 2 uA at every corner,
 * so the zero stays in the left half-plane. rsil's temperature coefficient follows 1/gm6, which is
 * proportional to absolute temperature in weak inversion.
 xcc first comp cap_cmim w=25u l=26u
-xrz comp out vss rsil w=0.5u l=1400u b=0
+xrz comp out vss rsil w=0.5u l=1750u b=0
 
 * wire loads
 xw_tail tail vss cparasitic c=3f
