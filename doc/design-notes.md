@@ -134,6 +134,90 @@ With an unknown case name, the loop-gain measurement printed the margin of the c
 benches/loop_gain.ctl now drops its scratch vectors after each case, so a failed case prints no number;
 tests/test_loop_gain.py holds that case.
 
+## Comparator offset over the mismatch set
+
+With the first pair (12 um x 1.5 um) and latch devices of 1 um x 0.5 um, the trip point over the 30
+fixed-seed samples had a mean of 1.33 mV and a sigma of 1.25 mV (trip bench, tt, schematic), so the
+mean plus three sigma was 5.1 mV against the 4 mV row. Doubling the pair to 24 um x 2 um left a sigma of
+1.12 mV, because the latch devices still added about 1 mV referred to the input. With latch devices of
+2 um x 1 um, a 12 um x 2 um pair gave 0.77 mV mean and 0.96 mV sigma (3.7 mV), and the kept 16 um x 2 um
+pair gives 0.61 mV mean and 0.85 mV sigma (3.2 mV). The larger pair loads out more in ph2, which the
+ota_loop bench now includes.
+
+## Trip search on a failed run
+
+At reltol 1e-4, one mismatch sample in thirty stopped with "timestep too small" during the latch's
+regeneration. The search went on with the truncated run's last value and printed a trip point of 10.0
+mV. benches/trip_search.ctl now checks that every run reaches its end and prints no trip point
+otherwise, and the trip bench runs at reltol 1e-5, where the same sample converges (1.65 mV).
+
+## Comparator state in the loop-gain bench
+
+Clocked into ph2, the comparator's operating point in ota_loop landed on the latch's metastable point
+(outn 0.76 V, outp 0.79 V at tt), a state that ph2 passes through only during the decision. A nodeset on
+the latch was ignored, because the operating point needed gmin stepping. The ph2 cases now hold the
+comparator's inn at 0 V through its 10 kOhm, which leaves one state with the pair's inp device on and its
+source and drain discharged, as after any decision. At ss_cold that state had no operating point (gmin
+and source stepping failed), so the bench runs with rshunt of 1 TOhm. The worst margin at tt read 69.7
+deg without rshunt and 71.3 deg with it (five second-stage units), so the shunt's effect on the
+figure is about 2 degrees, against a margin of 11 degrees or more.
+
+## Offset budget
+
+out's DC offset follows OTA1's offset, and the comparator adds its own, so the two together must stay
+under the 8 mV that moves the first hit past cycle 200 at the edges of the f0 and Q rows. Both are
+random and independent, so their three-sigma values add in quadrature. The comparator's row holds 4 mV
+(three sigma about the mean), which leaves 6.9 mV for each OTA's row. Over the 30 samples at tt (offset
+bench, schematic), OTA1 reads sigma 1.65 mV (three-sigma range -5.0 to +4.9 mV) and OTA2 1.82 mV (-5.3
+to +5.6 mV), with the four-unit second stage; with the comparator's 3.2 mV the quadrature sum for out
+is 5.9 mV.
+
+OTA2's offset does not move out's DC level, but it sets where v1 sits during the clear. After the
+release, charge balance moves v1 to about vcm - 2.95 Vos2, and the step rings at f0 with a time
+constant of about 311 cycles. Scaled from the plan review's charge-balance figures (a ring of 3 mV sigma
+for 1.8 mV sigma of Vos2), the measured 1.82 mV predicts a ring of about 3.0 mV sigma at out, 9 mV at
+three sigma. That is far below the 30 mV threshold with a quiet input, so no false hit follows, but it is
+still 6 mV at the usual first hit near cycle 100 and adds to or subtracts from the tone. This is an
+estimate, not a simulation; the clear is left as it is, and the ring is held by the model's first-hit and
+quiet-hit figures over the same mismatch set, which are not built yet.
+
+## Power stretch
+
+The two OTAs drew 7.06 uA of the 7.4 uA static supply current at tt (offset bench, operating point in
+the clear, bench reference on its own supply), and the chain read 8.84 uW against the 8 uW stretch row.
+Attempts on the second stage, with phase margins from ota_loop with the comparator load (tt, ss_cold,
+ff_hot, schematic):
+
+| Second stage | Nulling resistor | Phase margin, worst of six | Supply current at tt | Kept |
+|---|---|---|---|---|
+| five units, 2.5 uA | 1.4 mm | 71.3, 73.5, 68.5 deg | 7.06 uA | no |
+| four units, 2 uA | 1.4 mm | 66.7, 68.7, 63.8 deg | | no |
+| four units, 2 uA | 1.75 mm | 69.6, 72.0, 66.2 deg | 6.05 uA | yes |
+| three units, 1.5 uA | 1.9 mm | 63.3, 65.6, 59.7 deg | 5.04 uA | no |
+
+The resistor was lengthened with the second stage's current, since 1/gm6 rises as the current falls,
+and the four-unit stage with 1.75 mm (about 24 kOhm) recovers the margin. Three units leave under 5
+degrees of margin at ff_hot, and were not taken further. The static current at ss_cold and ff_hot with
+the kept stage is 6.02 and 6.21 uA. The power row's figure itself comes from the chain.
+
+## Crossings of the ranges
+
+`make crossings` runs the short benches at four corners beyond the three of the specification:
+slow transistors and passives at -40 C and 1.32 V, fast ones at 125 C and 1.08 V, and each transistor
+extreme against the other extreme's passives at its own supply and temperature. Figures on the
+schematic, four-unit second stage, 16 um x 2 um comparator pair:
+
+| Crossing | ota_loop worst margin | OTA1 open-loop gain | trip point |
+|---|---|---|---|
+| ss, 1.32 V, -40 C, wcs | 72.7 deg | 91.4 dB | 0.75 mV |
+| ff, 1.08 V, 125 C, bcs | 66.5 deg | 85.3 dB | 0.13 mV |
+| ss, 1.08 V, -40 C, bcs | 64.2 deg | 87.5 dB | -0.09 mV |
+| ff, 1.32 V, 125 C, wcs | 74.0 deg | 87.3 dB | 0.75 mV |
+
+Every OTA stays above 55 degrees, and the nominal offsets stay under 0.02 mV. The fast passives
+against slow transistors give the lowest margin, because the shorter nulling resistor moves the zero
+toward the right half-plane.
+
 ## Bench CPU time against the plan's budget
 
 At tt on this machine (one ngspice thread a run, wall time of `signoff sim`, schematic with the second
