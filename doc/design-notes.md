@@ -183,8 +183,8 @@ quiet-hit figures over the same mismatch set, which are not built yet.
 
 ## Power stretch
 
-The two OTAs drew 7.06 uA of the 7.4 uA static supply current at tt (offset bench, operating point in
-the clear, bench reference on its own supply), and the chain read 8.84 uW against the 8 uW stretch row.
+The static supply current at tt was 7.06 uA (operating point of the offset bench in the clear, bench
+reference on its own supply), nearly all of it in the two OTAs, and the chain read 8.84 uW against the 8 uW stretch row.
 Attempts on the second stage, with phase margins from ota_loop with the comparator load (tt, ss_cold,
 ff_hot, schematic):
 
