@@ -229,22 +229,22 @@ with 200 to 250 transistors and some 1100 timepoints a clock cycle. The item is 
 
 ## Layout of the core
 
-The core (biquad) is drawn by layout/biquad.py from the kit's PCells and is 162.8 um x 134.5 um (21,897
-um2). sc_array fills the lower 60 um. OTA1 sits above the C_A group and OTA2 above the C_B group, each
+The core (biquad) is drawn by layout/biquad.py from the kit's PCells and is 193.4 um x 135.7 um (26,250
+um2). sc_array fills the lower 61 um. OTA1 sits above the C_A group and OTA2 above the C_B group, each
 placed so that its inverting input comes straight down onto its summing node's line at the array's top
 edge, so sum1 and sum2 leave the amplifiers in a run of about 5 um. A channel 4.4 um high between the
 array and the amplifiers carries v1 and out on Metal2 (v1 in the left half, out in the right), a vdd
 track and, nearest the amplifiers, a vss track across the whole width. vcm and vbn run on Metal4 above
 both amplifiers, and vcm drops through the gap between them to the array's middle vcm line.
 
-Each OTA (layout/ota.py, 56 um x 66 um) has its nmos devices at the bottom and its pmos devices in one
+Each OTA (layout/ota.py, 61 um x 66 um) has its nmos devices at the bottom and its pmos devices in one
 well above them, the Miller capacitor above the well and the rsil resistor in a column on the right.
-The current-source units of the tail (two fingers) and of the sink (five fingers) share one finger of
+The current-source units of the tail (two fingers) and of the sink (four fingers) share one finger of
 2 um x 4 um and one gate line, and both cascodes stand over the tail unit. The input pair is four
 columns in the order A B B A, each column a bottom device (4 um x 2 um) under its top device (10 um x
 0.5 um), and the mirror load is four halves in the same order, with every device in the same
-orientation. The second stage is one device of five fingers. The 1.4 mm resistor is 25 straight
-segments of 56 um at a pitch of 0.7 um, joined by Metal1 at alternate ends. Device sizes are constants
+orientation. The second stage is one device of four fingers. The 1.75 mm resistor is 35 straight
+segments of 50 um at a pitch of 0.7 um, joined by Metal1 at alternate ends. Device sizes are constants
 at the top of layout/ota.py, and the placement follows them: finger counts from 3 to 7 and resistor
 lengths from 1.2 mm to 1.6 mm were drawn and passed drc and lvs on the OTA alone.
 
@@ -255,16 +255,17 @@ lengths from 1.2 mm to 1.6 mm were drawn and passed drc and lvs on the OTA alone
 | summing-side pmos | in their own vcm-tied wells inside sc_array, apart from the vdd wells |
 | shields | the vss track between the amplifiers and the array; the vcm drop between the amplifiers |
 
-The extracted core reports 1354.6 fF of wiring capacitance (pex of `signoff run signoff/biquad.toml`),
-302.1 fF of it in each OTA, where the resistor's segments account for most. Against the estimates the
-schematic carried before, the OTA's first node has 20 fF (5 fF estimated), out 16 fF (5 fF) and comp 12
+The extracted core reports 1427.5 fF of wiring capacitance (pex of `signoff run signoff/biquad.toml`),
+342.6 fF of it in each OTA, where the resistor's segments account for most. Against the estimates the
+schematic carried before, the OTA's first node has 19 fF (5 fF estimated), out 13 fF (5 fF) and comp 12
 fF (3 fF). The same run reads 0 aF from v1 to sum2 and from out to sum1 (Magic lists no capacitance
 between those nets) and no LU.b or wide-line violation from the project's rule script. ota_loop with
 the extracted OTA in a configuration of its own (array and bias from their schematics) gives a worst
-phase margin of 73.3 degrees at tt, 76.2 at ss_cold and 70.6 at ff_hot.
+phase margin of 70.4 degrees at tt, 72.9 at ss_cold and 67.1 at ff_hot, against 69.9, 72.4 and 66.6 for
+the OTA's schematic without wire loads in the same configuration.
 
-Magic extracts every finger of a kit PCell as a device of its own, so the extracted core holds 110
-transistors where the schematic has 68 (31 in each OTA against 10), and every rsil segment is a
+Magic extracts every finger of a kit PCell as a device of its own, so the extracted core holds 104
+transistors where the schematic has 68 (28 in each OTA against 10), and every rsil segment is a
 resistor. At tt on the extracted core ringdown took 38.5 minutes and chain 25.5 minutes, against 28.5
 and 18.9 minutes on the schematic.
 
@@ -327,3 +328,11 @@ With sum2 and out brought up between the groups, the top level's vdd drop for OT
 inverting input) landed on the Metal3 pad of the array's vss pin, and the core's LVS found vdd and vss
 shorted. The middle pins now start with vcm, which moves vss 0.8 um to the right; the core then
 matched (114 devices) and passed DRC.
+
+## Q of the first extracted core
+
+The first drawn core (first array, OTAs with five second-stage fingers) read Q = 103.0 and an f0 error of
++1.745% in ringdown at tt, where the schematic gives 48.9 and -0.108%, and chain's first hit came at
+cycle 84 against 104. The same ringdown with only the OTAs extracted (the array from its schematic, in
+a configuration of its own) read Q = 48.94 and -0.115%, so the amplifiers' layout does not move the
+coefficients. The cause was the coupling between the plate tracks of the first array, described above.
