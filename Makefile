@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG = signoff/ustab.toml
 
-.PHONY: run test pytest signoff array layout crossings
+.PHONY: run test pytest signoff array layout extract crossings
 
 run:
 	$(PYTHON) -m ustab.solver
@@ -13,11 +13,15 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: layout
+signoff: extract
 	status=0; for config in signoff/biquad.toml $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 layout:
 	$(PYTHON_EXE) layout/biquad.py
+
+extract: layout
+	signoff extract signoff/biquad.toml biquad
+	$(PYTHON) -m ustab.reduce build/extracted/biquad.spice build/extracted/biquad_reduced.spice
 
 array:
 	$(PYTHON) -m ustab.array > ip/sc_array.sp
