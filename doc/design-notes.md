@@ -336,3 +336,36 @@ The first drawn core (first array, OTAs with five second-stage fingers) read Q =
 cycle 84 against 104. The same ringdown with only the OTAs extracted (the array from its schematic, in
 a configuration of its own) read Q = 48.94 and -0.115%, so the amplifiers' layout does not move the
 coefficients. The cause was the coupling between the plate tracks of the first array, described above.
+
+## Reduced extracted core
+
+Magic extracts every finger of a kit MOS PCell as a device of its own and every straight rsil segment
+as a resistor, so the extracted core holds 104 transistors and 70 rsil devices, where the schematic
+has 68 transistors and 2 resistors. `make extract` runs `signoff extract` and then
+`python3 -m ustab.reduce`, which writes build/extracted/biquad_reduced.spice, and the core's entry
+in signoff/ustab.toml signs off on that netlist through its `extracted` key. The reduction does two
+things and keeps every other line as it is.
+
+| Merge | Rule |
+|---|---|
+| MOS fingers | Same model, gate, bulk, length and other parameters, with drain and source in either order. Widths, as, ad, ps and pd are summed, and ng is the count of fingers. |
+| rsil chains | Segments of one width and bulk joined by nets that carry only capacitors become one device of the summed length with b = 0. Each capacitor on an inner net moves to the chain end nearer to that net along the chain. |
+
+The reduced core holds 70 transistors and 2 rsil devices of 1.75 mm, and keeps Magic's 1.4275 pF
+of wiring capacitance in full. The two extra transistors against the schematic are switches, which
+lvs also merges. Magic's own netlist still serves signoff/biquad.toml.
+
+The full ringdown at tt took more than 48 CPU-minutes on Magic's netlist, so the comparison below
+used a scratch copy of the ringdown bench as it stands on this branch, cut from 240 to 36 clock
+periods, at tt through `signoff sim`. CPU time is the user time of that command, nearly all of it
+ngspice. Thirty-six periods hold too few ring cycles for the Q fit, which needs ten ring periods,
+so the two extracted netlists were compared on the 20 samples of out and v1 after the kick instead.
+
+| Core netlist | CPU time | out, difference against Magic's netlist |
+|---|---|---|
+| Magic's extraction | 9.2 min | |
+| Reduced | 6.6 min | 0.037 mV rms on a 3.32 mV rms ring |
+
+v1 differed by 0.11 mV rms on a 10.1 mV rms ring and its offset by 0.10 mV, and both nodes cross
+their mean at the same samples. Q and f0_error of the reduced core have not yet been set against
+Magic's netlist in a full ringdown.
