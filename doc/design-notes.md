@@ -266,8 +266,15 @@ the OTA's schematic without wire loads in the same configuration.
 
 Magic extracts every finger of a kit PCell as a device of its own, so the extracted core holds 104
 transistors where the schematic has 68 (28 in each OTA against 10), and every rsil segment is a
-resistor. At tt on the extracted core ringdown took 38.5 minutes and chain 25.5 minutes, against 28.5
-and 18.9 minutes on the schematic.
+resistor. At tt on the first extracted core ringdown took 38.5 minutes and chain 25.5 minutes, against
+28.5 and 18.9 minutes on the schematic; on the present core, with the machine shared by other runs,
+they took 57.5 and 39.4 minutes.
+
+On the present core (four second-stage fingers, 1.75 mm of rsil, the array with separated plate
+tracks) ringdown at tt reads an f0 error of -0.510% and Q = 62.9, just outside the row's 40 to 62,
+and chain at tt gives the first hit at cycle 86 with 7.75 uW. No schematic ringdown of the same
+sizes was run, so how much of the Q comes from the layout is not yet known. The picture of the core
+is doc/biquad-layout.png.
 
 ## Tie strips too close
 
