@@ -64,19 +64,20 @@ xph2eb ph2eb ph2e vdd vss sg13g2_inv_1
 xcomparedelay comparewaitb ph2eb vdd vss compare_delay
 xphc phc ph2b comparewaitb vdd vss sg13g2_nor2_1
 
+* reset latch
+* rst_n sets the latch only while ph2 is high, so the release window just after the falling clk
+* edge always sees a settled value. A rise of rst_n near ph2's fall resolves 2.5 us before the
+* window, and rst_n low resets it at once.
+xsetlatch setb rst_n ph2 vdd vss sg13g2_nand2_1
+xlatchset rst_sampled setb rst_sampledb vdd vss sg13g2_nand2_1
+xlatchreset rst_sampledb rst_n rst_sampled vdd vss sg13g2_nand2_1
+
 * clear
-* clr = not(rst_n and (clrb or (clkb and ph1))), so rst_n low sets it at once, and it is
-* released only while clk is low and ph1 is still high, just after a falling clk edge.
-* 1 um devices drive the 0.3 pF of clr in a few ns.
-xsetp clr rst_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xholdp clr clrb hold vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xwindowclockp hold clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xwindowphasep hold ph1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsetn clr rst_n release vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xholdn release clrb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xwindowclockn release clkb window vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xwindowphasen window ph1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xclrb clrb clr vdd vss sg13g2_inv_1
+* an SR latch of kit gates: rst_n low sets clr at once, and the release request, true only while
+* clk is low and ph1 is still high, resets it just after a falling clk edge
+xrequest requestb clkb ph1 rst_sampled vdd vss sg13g2_nand3_1
+xclrb clrb requestb clr vdd vss sg13g2_nand2_2
+xclr clr rst_n clrb vdd vss sg13g2_nand2_2
 
 * delayed clear
 * clrd follows clr and is released by the first phc after it
