@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from ustab import array, post, solver
+from ustab import array, measure, post, solver
 
 VDD = 1.2
 T = post.PERIOD_S
@@ -13,7 +13,7 @@ def clock(time):
     return np.where((time % T) < T / 2, VDD, 0.0)
 
 
-def ringing_waves(q=50.0, ratio=20.0, cycles=240, release=8.5 * T, kick_start=12 * T, sign=1.0):
+def ringing_waves(q=50.0, ratio=20.0, cycles=241, release=6.5 * T, kick_start=26.25 * T, sign=1.0):
     """Step-free held samples of a known ring: out changes at rising edges, v1 at falling edges."""
     time = np.arange(0, cycles * T, T / 200)
     w0 = 2 * math.pi / (ratio * T)
@@ -31,6 +31,7 @@ def ringing_waves(q=50.0, ratio=20.0, cycles=240, release=8.5 * T, kick_start=12
         "clk": clock(time),
         "clr": np.where(time < release, VDD, 0.0),
         "vin_source": VDD / 2 + kick,
+        "vin": VDD / 2 + kick,
         "out": VDD / 2 + 0.002 + ring(time, 2e-3, 0.3),
         "v1": VDD / 2 - 0.001 + ring(time + T / 2, 7e-3, 1.9),
     }
@@ -54,7 +55,7 @@ def test_ringdown_sign_of_ring_does_not_matter_but_growth_does():
 
 
 def test_ringdown_needs_the_whole_record():
-    waves = ringing_waves(cycles=150)
+    waves = ringing_waves(cycles=160)
     with pytest.raises(ValueError, match="cycles after the kick"):
         post.ringdown(waves, VDD)
 
@@ -66,16 +67,37 @@ def test_ringdown_needs_one_kick():
         post.ringdown(waves, VDD)
 
 
-def hit_waves(first_hit_edge, tone_edge=48, cycles=270, release=8.5 * T):
+def filter_waves(vin, cycles, release=8.5 * T, gain=1.0):
+    """Held out and v1 of the difference equations for vin (a function of time), scaled by gain."""
     time = np.arange(0, cycles * T, T / 100)
+    rises = np.arange(math.ceil(release / T), cycles) * T
+    ideal = measure.biquad_trajectory(post.realised_alphas(), vin(rises))
+    out_index = np.clip(np.searchsorted(rises + T / 4, time, side="right") - 1, 0, None)
+    v1_index = np.clip(np.searchsorted(rises - 3 * T / 4, time, side="right") - 1, 0, rises.size - 1)
+    started = time >= rises[0] + T / 4
+    return time, {
+        "out": VDD / 2 + np.where(started, gain * ideal["out"][out_index], 0.0),
+        "v1": VDD / 2 + gain * ideal["v1"][v1_index],
+    }
+
+
+def tone(start, amplitude=0.1, cycles=20):
+    return lambda t: np.where(t >= start, amplitude * np.sin(2 * math.pi * (t - start) / (cycles * T)), 0.0)
+
+
+def hit_waves(first_hit_edge, tone_edge=48, cycles=200, release=8.5 * T, gain=1.0):
+    start = tone_edge * T + T / 2
+    time, filtered = filter_waves(tone(start), cycles, release, gain)
     hit = np.where(time >= first_hit_edge * T - T / 4, VDD, 0.0) if first_hit_edge else np.zeros_like(time)
     return {
         "time": time,
         "clk": clock(time),
         "clr": np.where(time < release, VDD, 0.0),
         "hit": hit,
-        "mark": np.where(time >= tone_edge * T + T / 2, 1.0, 0.0),
+        "mark": np.where(time >= start, 1.0, 0.0),
+        "vin": VDD / 2 + tone(start)(time),
         "supply": np.full_like(time, -5e-6),
+        **filtered,
     }
 
 
@@ -94,12 +116,112 @@ def test_chain_without_hit_prints_no_cycle_count():
     assert "first_hit_cycles" not in post.chain(hit_waves(first_hit_edge=0), VDD)
 
 
+def test_chain_gain_against_the_difference_equations():
+    assert post.chain(hit_waves(first_hit_edge=160), VDD)["gain_db"] == pytest.approx(0.0, abs=0.01)
+    assert post.chain(hit_waves(first_hit_edge=160, gain=2.0), VDD)["gain_db"] == pytest.approx(6.02, abs=0.01)
+    assert post.chain(hit_waves(first_hit_edge=160, gain=0.5), VDD)["gain_db"] == pytest.approx(-6.02, abs=0.01)
+
+
+def test_chain_out_at_first_hit_and_v1_peak():
+    waves = hit_waves(first_hit_edge=160)
+    figures = post.chain(waves, VDD)
+    rises = np.arange(9, 200) * T
+    ideal = measure.biquad_trajectory(post.realised_alphas(), tone(48.5 * T)(rises))
+    # the hit read before the edge at 160 T was decided on out as the ph1 from 159 T ended
+    assert figures["first_hit_cycles"] == 112
+    assert figures["out_hit_mv"] == pytest.approx(1e3 * ideal["out"][159 - 9], abs=0.01)
+    assert figures["v1_peak_mv"] == pytest.approx(1e3 * np.max(np.abs(ideal["v1"][rises > 48.5 * T])), rel=0.01)
+    assert figures["v1_peak_mv"] > 3 * figures["out_hit_mv"]
+
+
+def test_chain_needs_the_power_window():
+    with pytest.raises(ValueError, match="power window"):
+        post.chain(hit_waves(first_hit_edge=120, cycles=140), VDD)
+
+
 def test_reject_counts_hits_after_release_only():
-    waves = hit_waves(first_hit_edge=0)
+    waves = hit_waves(first_hit_edge=0, cycles=240)
     waves["hit"] = np.where((waves["time"] > 3 * T) & (waves["time"] < 7 * T), VDD, 0.0)
-    assert post.reject(waves, VDD)["false_hits"] == 0
+    assert post.reject(waves, VDD) == {"false_hits": 0, "release_hits": 0}
     waves["hit"] = np.where((waves["time"] > 30 * T) & (waves["time"] < 33.5 * T), VDD, 0.0)
-    assert post.reject(waves, VDD)["false_hits"] == 3
+    assert post.reject(waves, VDD) == {"false_hits": 3, "release_hits": 3}
+    waves["hit"] = np.where((waves["time"] > 130 * T) & (waves["time"] < 131.5 * T), VDD, 0.0)
+    assert post.reject(waves, VDD) == {"false_hits": 1, "release_hits": 0}
+
+
+def test_reject_needs_220_cycles():
+    with pytest.raises(ValueError, match="cycles after the release"):
+        post.reject(hit_waves(first_hit_edge=0, cycles=200), VDD)
+
+
+def kicked_waves(gain=1.0, cycles=241, release=6.5 * T, kick_start=26.25 * T, release_ring=0.0):
+    def kick(t):
+        return np.where((t >= kick_start) & (t < kick_start + T), post.KICK_V, 0.0)
+    time, filtered = filter_waves(kick, cycles, release, gain)
+    # a ring of the same poles from the release, held over each cycle
+    pole = solver.response(post.realised_alphas())
+    n = np.floor((time - release) / T)
+    ring = np.where(n >= 1, release_ring * pole.r ** n * np.cos(n * pole.theta + 0.7), 0.0)
+    filtered["out"] = filtered["out"] + ring
+    return {"time": time, "clk": clock(time), "clr": np.where(time < release, VDD, 0.0),
+            "vin_source": VDD / 2 + kick(time), "vin": VDD / 2 + kick(time), **filtered}
+
+
+def test_ring_gain_against_the_difference_equations():
+    figures = post.ringdown(kicked_waves(), VDD)
+    assert figures["ring_gain_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["q"] == pytest.approx(solver.response(post.realised_alphas()).q, rel=1e-3)
+    assert figures["ring_ideal_mv"] == pytest.approx(figures["ring_out_mv"], rel=1e-3)
+    assert post.ringdown(kicked_waves(gain=2.0), VDD)["ring_gain_db"] == pytest.approx(6.02, abs=0.01)
+    assert post.ringdown(kicked_waves(gain=0.5), VDD)["ring_gain_db"] == pytest.approx(-6.02, abs=0.01)
+
+
+def test_ring_of_the_release_is_taken_off():
+    figures = post.ringdown(kicked_waves(release_ring=1e-3), VDD)
+    # the release ring is given at the first fitted sample, 21 cycles on
+    assert figures["release_ring_mv"] == pytest.approx(solver.response(post.realised_alphas()).r ** 21, rel=0.01)
+    assert figures["ring_gain_db"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_ring_needs_cycles_before_the_kick():
+    with pytest.raises(ValueError, match="between the release and the kick"):
+        post.ringdown(kicked_waves(kick_start=12.25 * T), VDD)
+
+
+def release_waves(runt=False, delay=5e-9):
+    time = np.arange(0, 16e-6, 0.5e-9)
+    clk = np.where(((time - 0.5e-6) % T) < T / 2, VDD, 0.0) * (time >= 0.5e-6)
+    rst_n = np.where(time >= 8.0e-6, VDD, 0.0)
+    clear = np.where(time < 13.0e-6 + delay, VDD, 0.0)
+    if runt:
+        clear = np.where((time >= 8.01e-6) & (time < 8.03e-6), VDD / 2 - 0.1, clear)
+    return {"time": time, "clk": clk, "rst_n": rst_n, "clr": clear}
+
+
+def test_release_clean_and_on_its_edge():
+    assert post.release(release_waves(), VDD) == {"release_crossings": 2, "release_delay_ns": pytest.approx(5.0, abs=0.6)}
+    assert post.release(release_waves(delay=40e-9), VDD)["release_delay_ns"] == pytest.approx(40.0, abs=0.6)
+
+
+def test_release_runt_is_counted():
+    figures = post.release(release_waves(runt=True), VDD)
+    assert figures["release_crossings"] == 4
+    # the runt is the first fall, 10 ns after the clk edge at 8.0 us
+    assert figures["release_delay_ns"] == pytest.approx(10.0, abs=0.6)
+
+
+def test_release_needs_one_reset_edge():
+    waves = release_waves()
+    waves["rst_n"] = np.zeros_like(waves["time"])
+    with pytest.raises(ValueError, match="rst_n"):
+        post.release(waves, VDD)
+
+
+def test_clear_set_again_after_release_fails():
+    waves = hit_waves(first_hit_edge=160)
+    waves["clr"] = np.where((waves["time"] > 100 * T) & (waves["time"] < 101 * T), VDD, waves["clr"])
+    with pytest.raises(ValueError, match="set again"):
+        post.chain(waves, VDD)
 
 
 def test_short_names():
@@ -123,7 +245,7 @@ def test_committed_array_is_the_generated_one():
 def test_startup_error_is_the_first_sample_against_the_settled_offset():
     waves = ringing_waves()
     assert post.ringdown(waves, VDD)["startup_error_mv"] < 0.05
-    slow = (waves["time"] > 8.5 * T) & (waves["time"] < 10 * T)
+    slow = (waves["time"] > 6.5 * T) & (waves["time"] < 8 * T)
     waves["out"] = np.where(slow, waves["out"] - 0.02, waves["out"])
     assert post.ringdown(waves, VDD)["startup_error_mv"] == pytest.approx(20.0, abs=0.05)
     waves["out"] = np.where(slow, waves["out"] + 0.04, waves["out"])

@@ -33,6 +33,25 @@ class RingdownFit:
     samples: int
     offsets: dict = field(default_factory=dict)
     amplitudes: dict = field(default_factory=dict)
+    phasors: dict = field(default_factory=dict)
+
+    def ring_phasor(self, samples, indices):
+        """Offset and complex amplitude of a ring with this fit's poles in samples taken at indices.
+
+        indices count clock periods from the fit's first sample and may be negative. The phasor
+        p gives the ring as Re(p z^n) with z = r e^(j theta), on the same reference as phasors.
+        """
+        samples = np.asarray(samples, dtype=float)
+        indices = np.asarray(indices, dtype=float)
+        if samples.ndim != 1 or samples.shape != indices.shape or samples.size < 3:
+            raise ValueError("at least three samples with one index each are needed")
+        if not np.all(np.isfinite(samples)):
+            raise ValueError("samples must be finite")
+        envelope = np.exp(indices * math.log(self.r))
+        basis = np.column_stack([np.ones(samples.size), envelope * np.cos(indices * self.theta),
+                                 envelope * np.sin(indices * self.theta)])
+        (offset, a, b), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+        return float(offset), complex(a, -b)
 
 
 def _check_records(records):
@@ -157,7 +176,8 @@ def fit_ringdown(records, period_s):
         residual=residual_rms, relative_residual=residual_rms / ringing_rms if ringing_rms > 0 else math.inf,
         periods=periods, samples=samples,
         offsets={name: float(value[0]) for name, value in coefficients.items()},
-        amplitudes={name: float(math.hypot(value[1], value[2])) for name, value in coefficients.items()})
+        amplitudes={name: float(math.hypot(value[1], value[2])) for name, value in coefficients.items()},
+        phasors={name: complex(value[1], -value[2]) for name, value in coefficients.items()})
 
 
 def load_samples(path, columns=None):

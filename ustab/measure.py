@@ -187,3 +187,53 @@ def mean_power(time, current, vdd, start_s, stop_s, *, source_branch):
     values = np.concatenate([[np.interp(start_s, time, power)], power[inside], [np.interp(stop_s, time, power)]])
     energy = float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2)
     return energy / (stop_s - start_s)
+
+
+def biquad_trajectory(alphas, vin):
+    """out and v1 of the structure 3 difference equations for vin samples, starting at rest.
+
+    vin[j] is the input at the j-th sampling instant (the rising clk edge, where ph2e opens), taken
+    from vcm. out[j] is out at the end of the ph1 that follows, and v1[j] is v1 at the end of the ph2
+    just before instant j, when alpha2 and alpha3 take their sample. alpha6 is unswitched, so v1
+    carries -alpha6 vin[j] at once.
+    """
+    names = ("alpha1", "alpha2", "alpha3", "alpha4", "alpha5", "alpha6")
+    missing = [name for name in names if name not in alphas]
+    if missing:
+        raise ValueError(f"missing ratios: {', '.join(missing)}")
+    a1, a2, a3, a4, a5, a6 = (_finite(alphas[name], name) for name in names)
+    vin = np.asarray(vin, dtype=float)
+    if vin.ndim != 1 or not vin.size or not np.all(np.isfinite(vin)):
+        raise ValueError("vin must be a non-empty one-dimensional record of finite samples")
+
+    out, v1 = np.empty_like(vin), np.empty_like(vin)
+    charge_a, previous = 0.0, 0.0
+    for j, sample in enumerate(vin):
+        v1[j] = charge_a - a6 * sample
+        previous = ((1 + a5) * previous + a3 * v1[j] + a4 * sample) / (1 + a2)
+        out[j] = previous
+        charge_a -= a1 * previous
+    return {"out": out, "v1": v1}
+
+
+def period_amplitudes(samples, length):
+    """Half the peak-to-peak swing of samples in each whole block of length samples."""
+    samples = np.asarray(samples, dtype=float)
+    if not isinstance(length, (int, np.integer)) or length < 2:
+        raise ValueError(f"block length must be a whole number of at least 2, got {length}")
+    blocks = samples.size // length
+    if samples.ndim != 1 or blocks < 1:
+        raise ValueError(f"{samples.size} samples hold no whole block of {length}")
+    shaped = samples[:blocks * length].reshape(blocks, length)
+    return (shaped.max(axis=1) - shaped.min(axis=1)) / 2
+
+
+def gain_ratios_db(measured, ideal, length):
+    """Ratio in dB of measured to ideal amplitude in each whole block of length samples."""
+    measured = period_amplitudes(measured, length)
+    ideal = period_amplitudes(ideal, length)
+    if measured.size != ideal.size:
+        raise ValueError(f"{measured.size} measured blocks against {ideal.size} ideal ones")
+    if np.any(ideal <= 0) or np.any(measured <= 0):
+        raise ValueError("a block holds no swing")
+    return 20 * np.log10(measured / ideal)
