@@ -1,9 +1,10 @@
 Ustab detecting a tone at f0, one copy on its own supply
 .include ../ip/ustab.sp
 
-.options reltol=1e-5 vntol=1e-7
+* trtol loosens only the truncation-error bound on the step, and a cycle's charge stays set by reltol
+.options reltol=1e-5 vntol=1e-7 trtol=200
 
-.param period=5u release_request={8.25*period} tone_start={48.5*period} amplitude=0.1
+.param period=5u release_request={7.75*period} tone_start={48.5*period} amplitude=0.1
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -26,15 +27,39 @@ rin vin_source vin 1k
 vmark mark 0 pwl(0 0 {tone_start} 0 {tone_start+1n} 1)
 rmark mark 0 1meg
 
+* time in us, for the end of the run
+vtimer timer 0 pwl(0 0 1 1e6)
+rtimer timer 0 1meg
+
 xdut vin vcm vth iref clk rst_n out hit vdd 0 ustab
 cload out 0 0.5p
 
-.tran 20n {270*period}
-.save v(clk) v(xdut.clr) v(hit) v(mark) v(out) i(vdd)
+.tran 100n {270*period}
+.save v(clk) v(xdut.clr) v(hit) v(mark) v(timer) v(vin) v(out) v(xdut.v1) i(vdd)
 .control
+
+* run to the first hit after the tone starts
+stop when v(mark) > 0.5
 run
+delete all
+stop when v(hit) > 0.5
+resume
+
+* then two more cycles, and at least the 100 cycles of tone that power is read over
+let now = time[length(time) - 1]
+let target = 1e6 * (now + 10u)
+let least = 1e6 * (48.5 * 5u + 100 * 5u + 1u)
+if target < least
+  let target = least
+end
+if now < 1.349e-3
+  delete all
+  stop when v(timer) > $&target
+  resume
+end
+
 set wr_singlescale
 set wr_vecnames
-wrdata chain.txt v(clk) v(xdut.clr) v(hit) v(mark) v(out) i(vdd)
+wrdata chain.txt v(clk) v(xdut.clr) v(hit) v(mark) v(vin) v(out) v(xdut.v1) i(vdd)
 .endc
 .end

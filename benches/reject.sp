@@ -1,9 +1,11 @@
-Ustab rejecting a tone of equal amplitude at f0/2
+Ustab rejecting a tone of equal amplitude at f0/2, released from its clear at the tone's peak
 .include ../ip/ustab.sp
 
-.options reltol=1e-5 vntol=1e-7
+* trtol loosens only the truncation-error bound on the step, and a cycle's charge stays set by reltol
+.options reltol=1e-5 vntol=1e-7 trtol=200
 
-.param period=5u release_request={8.25*period} tone_start={48.5*period} amplitude=0.1
+* the clear opens on the falling clk edge at 8.5 periods (42.5 us), where the 5 kHz tone peaks
+.param period=5u release_request={7.75*period} amplitude=0.1 peak_phase=13.5
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -20,21 +22,19 @@ rclk clk_source clk 1k
 vrst rst_source 0 pwl(0 0 {release_request} 0 {release_request+5n} {vdd})
 rrst rst_source rst_n 1k
 
-* 40 quiet cycles after the clear opens, then the tone
-vin_source vin_source 0 sin({vdd/2} {amplitude} {1/(40*period)} {tone_start})
+* tone present from the start, then 220 cycles after the release
+vin_source vin_source 0 sin({vdd/2} {amplitude} {1/(40*period)} 0 0 {peak_phase})
 rin vin_source vin 1k
-vmark mark 0 pwl(0 0 {tone_start} 0 {tone_start+1n} 1)
-rmark mark 0 1meg
 
 xdut vin vcm vth iref clk rst_n out hit vdd 0 ustab
 cload out 0 0.5p
 
-.tran 20n {270*period}
-.save v(clk) v(xdut.clr) v(hit) v(mark) v(out) i(vdd)
+.tran 100n {229*period}
+.save v(clk) v(xdut.clr) v(hit) v(out) v(vin_source)
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata reject.txt v(clk) v(xdut.clr) v(hit) v(mark) v(out) i(vdd)
+wrdata reject.txt v(clk) v(xdut.clr) v(hit) v(out) v(vin_source)
 .endc
 .end

@@ -5,27 +5,30 @@ Ustab ring-down of the biquad with its bias, phases and comparator load
 .include ../ip/comparator.sp
 
 * the ring at out is a few mV on a 0.6 V bias, and reltol 1e-4 moved Q by half
-.options reltol=1e-6 vntol=1e-8
+* trtol loosens only the truncation-error bound on the step, and a cycle's charge stays set by reltol
+.options reltol=1e-6 vntol=1e-8 trtol=200
 
-.param period=5u kick=0.35 release_request={8.25*period} kick_start={12*period}
+* The kick starts and ends in the middle of ph1, away from every sampling edge, and comes 20
+* cycles after the release, so that the ring the release leaves can be fitted and taken off.
+.param period=5u kick=0.35 ramp={2*period} release_request={5.75*period} kick_start={26.25*period}
 
-* supplies and references
-vdd vdd 0 {vdd}
-viref_supply iref_supply 0 {vdd}
-iref iref_supply iref 1u
-vcm_source vcm_source 0 {vdd/2}
+* supplies and references, ramped up from 0 V together
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+viref_supply iref_supply 0 pwl(0 0 {ramp} {vdd})
+iref iref_supply iref pwl(0 0 {ramp} 1u)
+vcm_source vcm_source 0 pwl(0 0 {ramp} {vdd/2})
 rcm vcm_source vcm 10k
-vth_source vth_source 0 {vdd/2+0.03}
+vth_source vth_source 0 pwl(0 0 {ramp} {vdd/2+0.03})
 rth vth_source vth 10k
 
-* clock and reset
-vclk clk_source 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
+* clock from the end of the ramp, reset held low until after it
+vclk clk_source 0 pulse(0 {vdd} {ramp} 5n 5n {period/2-5n} {period})
 rclk clk_source clk 1k
 vrst rst_source 0 pwl(0 0 {release_request} 0 {release_request+5n} {vdd})
 rrst rst_source rst_n 1k
 
 * one-cycle kick
-vin_source vin_source 0 pwl(0 {vdd/2} {kick_start} {vdd/2} {kick_start+5n} {vdd/2+kick}
+vin_source vin_source 0 pwl(0 0 {ramp} {vdd/2} {kick_start} {vdd/2} {kick_start+5n} {vdd/2+kick}
 + {kick_start+period} {vdd/2+kick} {kick_start+period+5n} {vdd/2})
 rin vin_source vin 1k
 
@@ -36,17 +39,12 @@ xcore vin vcm vbn ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb clr clrb clrd clrdb ou
 xcomparator out vth phc hit vdd 0 comparator
 cload out 0 0.5p
 
-* both amplifiers driven to a rail while rst_n is held low
-* an .ic on out and v1 made the operating point fail at ss_cold, so bench currents do it
-ipull out 0 pwl(0 0 {period} 0 {period+10n} 20u {3*period} 20u {3*period+10n} 0)
-ipush 0 v1 pwl(0 0 {period} 0 {period+10n} 20u {3*period} 20u {3*period+10n} 0)
-
-.tran 20n {240*period}
-.save v(clk) v(clr) v(vin_source) v(out) v(v1)
+.tran 100n {241*period}
+.save v(clk) v(clr) v(vin_source) v(vin) v(out) v(v1)
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata ringdown.txt v(clk) v(clr) v(vin_source) v(out) v(v1)
+wrdata ringdown.txt v(clk) v(clr) v(vin_source) v(vin) v(out) v(v1)
 .endc
 .end
