@@ -1,8 +1,8 @@
 Ustab detecting a tone at f0, one copy on its own supply
 .include ../ip/ustab.sp
 
-* trtol loosens only the truncation-error bound on the step, and a cycle's charge stays set by reltol
-.options reltol=1e-5 vntol=1e-7 trtol=200
+* a looser truncation bound (trtol) cuts the timepoints by half; at 100 and 200 the run stopped on a small step
+.options reltol=1e-5 vntol=1e-7 trtol=50
 
 .param period=5u release_request={7.75*period} tone_start={48.5*period} amplitude=0.1
 

@@ -1,8 +1,8 @@
 Ustab rejecting a tone of equal amplitude at f0/2, released from its clear at the tone's peak
 .include ../ip/ustab.sp
 
-* trtol loosens only the truncation-error bound on the step, and a cycle's charge stays set by reltol
-.options reltol=1e-5 vntol=1e-7 trtol=200
+* a looser truncation bound (trtol) cuts the timepoints by half; at 100 and 200 the run stopped on a small step
+.options reltol=1e-5 vntol=1e-7 trtol=50
 
 * the clear opens on the falling clk edge at 8.5 periods (42.5 us), where the 5 kHz tone peaks
 .param period=5u release_request={7.75*period} amplitude=0.1 peak_phase=13.5

@@ -65,3 +65,55 @@ the specification. The table keeps every serious finding, the change made, and t
      - serious
      - The script is written with the drawn core.
      - Not built yet, since the core is not drawn; listed in signoff/pending (``rule_script``).
+
+Review of the first circuit
+===========================
+
+The circuit as first built was reviewed against the difference equations of the solver's realised
+ratios and the waveforms of one clean run. The table keeps the cases taken up by the testbenches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R6: the tone build-up runs about 1.9 dB above the difference equations, and no bench measures
+       the peak gain.
+     - serious
+     - chain prints ``gain_db`` against the equations driven by the same vin samples, with out at the
+       first hit and v1's peak. The error was traced to OTA1's equation and to the slope of vin at the
+       sampling edge (doc/design-notes.md). Not mended yet.
+     - ``peak_gain`` at every corner; listed in signoff/pending while it misses.
+   * - R8: the start-up row began from bench currents that could not move out.
+     - serious
+     - The ring-down ramps vdd, iref, vcm and vth up from 0 V with rst_n held low.
+     - ``startup`` at every corner.
+   * - R10: the comparator bench loaded every phase line with 0.3 pF and judged none of its timing.
+     - serious
+     - Each line carries the gate width of its switches in the array and the 10 fF wire estimate.
+     - ``phase_gap``, ``early_lead``, ``comparator_clock_delay``, ``comparator_clock_lag`` and
+       ``comparator_clock_lead`` at every corner.
+   * - R11: rst_n rising near ph1's fall gives a runt on clr and a release inside ph2.
+     - serious
+     - rst_n sets a latch only while ph2 is high, and the clear is an SR latch released only while clk is
+       low and ph1 is high.
+     - ``release_clean`` and ``release_edge``: the comparator bench raises rst_n 1 ns before, at and
+       1 ns after ph1's fall.
+   * - R12: the trip point and the fit residual were printed but not judged.
+     - serious
+     - Project rows on both; the trip search prints no trip point at its bound.
+     - ``trip_point`` at every corner, ``fit_residual`` at every corner. The 3-sigma row over the
+       mismatch set waits for the mismatch runs (signoff/pending).
+   * - R13: the whole run took 46 minutes on 8 cores and about 290 CPU-minutes.
+     - serious
+     - 100 ns print step and a looser truncation bound, a chain that ends after its first hit, reject
+       and reject_release in one bench.
+     - CPU minutes of every bench at each corner in doc/design-notes.md.
+   * - R14: the ring-down kick's edges sat on sampling edges, so the ring's amplitude was a race.
+     - serious
+     - The kick starts and ends in the middle of ph1, and the release ring is taken off before the ring
+       is compared with the equations.
+     - ``ring_gain`` at every corner, against ``peak_gain``.

@@ -275,3 +275,129 @@ With sum2 and out brought up between the groups, the top level's vdd drop for OT
 inverting input) landed on the Metal3 pad of the array's vss pin, and the core's LVS found vdd and vss
 shorted. The middle pins now start with vcm, which moves vss 0.8 um to the right; the core then
 matched (114 devices) and passed DRC.
+## Where the run time goes
+
+A 28.5-cycle cut of the chain at tt (schematic, reltol 1e-5, 20 ns print step) took 98 s of CPU for
+1128 timepoints a cycle. About 330 of them fall in the 10 ns after the two clk edges (clk, the early
+phases and, at the rising edge, the comparator's reset), about 35 each where the late phases fall and
+about 50 each where the other phase rises after its gap, about 60 in the comparator's decision 170 to
+240 ns after the falling edge, and about 220 are set by the print step alone. The same cut, changed
+one setting at a time:
+
+| Setting | Timepoints a cycle | CPU (s) |
+|---|---|---|
+| reltol 1e-5, default trtol, 20 ns step | 1128 | 98 |
+| reltol 1e-4 | 652 | 60 |
+| trtol 50 | 703 | 65 |
+| trtol 50, 100 ns print step | 527 | 55 |
+| trtol 200, 100 ns print step | 334 | 40 |
+| reltol 1e-6, trtol 50, 100 ns print step | 1067 | 103 |
+| reltol 1e-6, trtol 200, 100 ns print step | 700 | 76 |
+
+The phase generator holds no parallel copies to merge, since its kit gates are already multi-finger
+devices. The benches now use a 100 ns print step and a looser truncation bound, the chain stops two
+cycles after its first hit (and no earlier than 100 tone cycles, the window its power is read over),
+and reject and reject_release are one bench that releases the clear at the peak of the f0/2 tone and
+counts hits for 220 cycles.
+
+A looser truncation bound is not free. The ring-down at tt read Q = 47.85 at reltol 1e-6 with trtol
+200 and 49.19 at reltol 5e-7, so the ring-down runs at reltol 5e-7 with trtol 200. The chain stopped
+with a timestep too small at trtol 100 and 200 and runs at trtol 50, where its gain_db read 1.44 dB
+against 1.72 dB at trtol 200 (tt, with the transistor-level reset latch described below). The accuracy check of the ring-down and the CPU time of each run are
+in the table of the next section.
+
+## Peak gain of the tone build-up
+
+The chain prints gain_db, the median over the f0 periods of the build-up of out's half peak-to-peak
+swing against that of the difference equations of the realised ratios, driven by the same vin
+samples. It read +1.72 dB at tt (schematic, trtol 200), +1.72 dB with vcm driven through 10 Ohm
+instead of 10 kOhm, and +1.9 to +2.1 dB at reltol 1e-6, so neither the vcm source nor the simulator
+tolerance is the cause. A one-cycle kick with its edges in the middle of ph1 rings within +0.16 dB
+of the same equations (ringdown, tt), so the static ratios are right.
+
+Fitting the circuit's own samples to the two difference equations shows where the error enters. The
+equation of OTA2 holds to 0.08 mV a cycle, while that of OTA1 misses by about 0.55 mV a cycle with a
+100 mV tone, locked to the tone and mostly in phase with its slope (chain at tt, scratch runs that are
+not kept). That points at the unswitched alpha6 path: OTA1 follows vin continuously, so sum1 sits off
+vcm by its tracking error while vin moves, and alpha1's right plate takes that error away each time
+it opens from sum1 and is reset to vcm. The effect is a smaller alpha6 (about 1.6%), which raises the
+gain coefficient alpha4 - alpha3 alpha6 by about 22%. A kick whose edges sit inside a phase has no slope
+at the sampling edge, which is why the ring-down does not see it. A first-order estimate from OTA1's
+gm and Miller capacitor gives a tracking lag of about 0.23 us and three times the measured loss, so the
+mechanism is not yet quantified well enough to correct alpha6 in the solver, and no ratio has been
+changed. The row peak_gain misses and is listed in signoff/pending.
+
+## Ring-down kick on a sampling edge
+
+The kick's edges sat on rising clk edges, where ph2e opens alpha4's sample of vin, and out rang at 5.8 mV
+against 2.1 mV from the equations. The kick now starts and ends in the middle of ph1. The release of the
+clear leaves a ring of its own (1.05 mV at out at tt) with the same poles, so the kick comes 20 cycles
+after the release, the release ring is fitted over those cycles with the fitted poles and taken off, and
+ring_gain_db compares what is left with the fit of the ideal response.
+
+## Start-up from a supply ramp
+
+The ring-down now ramps vdd, iref, vcm and vth up from 0 V over two clock periods with rst_n held low,
+starts the clock at the end of the ramp and releases the clear at 6.5 periods. The bench currents that
+pushed v1 past the supply are gone, and the operating point at 0 V needs no help at any corner.
+
+## Swapped ports in the reset latch
+
+The first cut of the reset latch had its pass and hold devices written drain, source, gate instead of
+drain, gate, source. The comparator bench's operating point showed the latch at 0.6 V and 31 uA from
+the generator supply, and the first transient stopped with a timestep too small.
+
+## Spurious release with long time steps
+
+The reset latch was first a transmission-gate latch of own devices, in front of the existing
+transistor-level clear gate. With time steps of a few ns, ngspice moved the latch and the clear gate
+into their other stable state in one step with no input change: in the comparator bench with rst_n
+rising 1 ns after ph1's fall, clr fell 60 ns after the clk edge, and in the chain at tt (100 ns print
+step) the clear opened 63 ns after a rising clk edge. With a 1 ns step the same case released cleanly.
+Both the reset latch and the clear are now SR latches of kit NAND gates, every node driven by a static
+gate, and the three release cases are clean at tt with a 20 ns step as well. ustab.post now fails a run
+in which clr is released more than once or set again.
+
+## Phase timing with the array's gate loads
+
+The comparator bench loads every phase line with one device of the total gate width that the line
+carries in ip/sc_array.sp, with its channel at vcm, and the array's 10 fF wire estimate, in place of
+0.3 pF. Comparator bench, schematic:
+
+| Figure | Limit | tt | ss_cold | ff_hot | Least margin |
+|---|---|---|---|---|---|
+| gap_ns (both ways) | 20 to 150 | 47.9 | 59.3 to 59.4 | 45.3 | 25 ns |
+| early_ns (ph1e, ph2e lead) | 10 to 30 | 17.3 to 17.6 | 15.0 to 15.3 | 24.5 to 24.8 | 5.0 ns |
+| phc_delay_ns (after ph2 rises) | 50 to 300 | 110.1 | 135.9 | 100.9 | 51 ns |
+| phc_lag_ns (phc falls after ph2e) | above 0 | 1.26 | 1.76 | 1.10 | 1.1 ns |
+| phc_lead_ns (phc falls before ph2) | above 0 | 16.4 | 13.5 | 23.7 | 13.5 ns |
+| trip_mv | -4 to 4 | 0.50 | 0.21 | 0.58 | 3.4 mV |
+| release_delay_ns (rst_n within 1 ns of ph1's fall) | 0 to 30 | 1.05 | 1.81 | 0.72 | 28 ns |
+
+phc falls only 1.1 to 1.8 ns after ph2e, the thinnest margin. The early lines rise 0.08 ns (ss_cold) to
+0.62 ns (ff_hot) after the late ones, less than the 0.56 to 0.80 ns read with the 0.3 pF loads. No row
+holds that order, since the charge that a summing node takes does not depend on it.
+
+## Bench CPU time and ring-down accuracy after the cut
+
+User time of `signoff sim` at each corner (schematic, one ngspice thread a run, up to eight runs on the
+machine at once). The ring-down and comparator runs predate the merge of the drawn array, the
+second-stage change of the OTAs and the resized comparator, and were not repeated on them.
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ringdown (reltol 5e-7, trtol 200) | 17.6 min | 16.9 min | 16.9 min |
+| chain (reltol 1e-5, trtol 50, stops after the first hit) | 6.5 min | not run | not run |
+| comparator | 1.7 min | 1.8 min | 1.9 min |
+
+The ring-down at tt read Q = 49.189 and f0 error -0.1026% at reltol 5e-7, and Q = 49.064 and -0.1034% at
+reltol 2.5e-7 (both trtol 200), a change of 0.25% in Q. Its fit residual read 0.035 to 0.16% at the
+three corners and 0.047% at the halved tolerance. The fit_residual row is set at 2%, more than ten times
+the largest clean run, which a ring distorted by clipping or a second mode would exceed. The ring-down
+misses the aim of about 12 minutes a corner, and signoff/pending keeps that item.
+
+Ring-down figures (schematic, before the merge): f0 error -0.103%, -0.170% and -0.088%, Q 49.19, 48.51
+and 50.19, ring_gain_db +0.18, +0.29 and +0.12 dB, startup_error_mv 0.74, 0.55 and 0.42 mV at tt,
+ss_cold and ff_hot. The chain at tt before the merge read gain_db +1.44 dB, first hit at cycle 105, out
+33.6 mV at the first hit, v1 peak 145 mV and 8.90 uW, so ring_gain and peak_gain disagree by about
+1.3 dB, as the section on peak gain explains.
