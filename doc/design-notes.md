@@ -343,6 +343,7 @@ The first drawn core (first array, OTAs with five second-stage fingers) read Q =
 cycle 84 against 104. The same ringdown with only the OTAs extracted (the array from its schematic, in
 a configuration of its own) read Q = 48.94 and -0.115%, so the amplifiers' layout does not move the
 coefficients. The cause was the coupling between the plate tracks of the first array, described above.
+
 ## Where the run time goes
 
 A 28.5-cycle cut of the chain at tt (schematic, reltol 1e-5, 20 ns print step) took 98 s of CPU for
