@@ -25,7 +25,9 @@ the specification. The table keeps every serious finding, the change made, and t
      - serious
      - Separate common-centroid groups for the two integrators, summing nodes over their own units, and
        shields under crossings; under 0.1 fF each in the extracted core.
-     - Not covered yet: the core is not drawn. Listed in signoff/pending (``layout``, ``coupling``).
+     - The coupling bench of signoff/biquad.toml reads both from the extracted core (rows
+       ``coupling_v1_sum2`` and ``coupling_out_sum1``, under 100 aF each); ``q`` and ``f0_error`` on the
+       extracted core.
    * - The phase-margin bench looked at the easy phase; OTA2 in ph2 has the highest feedback factor.
      - serious
      - ota_loop prints ``pm_deg`` for each amplifier in each phase, and every value is judged.
@@ -54,7 +56,8 @@ the specification. The table keeps every serious finding, the change made, and t
    * - The 8 mV budget for out's offset and the comparator's offset is never checked with mismatch.
      - serious
      - Fixed-seed mismatch runs of the blocks print the comparator's trip error and out's offset.
-     - Not built yet; listed in signoff/pending (``offset_mismatch``).
+     - The offset and trip benches over 30 fixed-seed samples: ``ota1_offset``, ``ota2_offset`` and
+       ``trip_mismatch`` (three sigma), with the budget in doc/design-notes.md.
    * - Phase margin was judged without the 0.5 pF that the out pin allows.
      - serious
      - 0.5 pF on out in ota_loop's OTA2 cases (judged beside the unloaded cases), and in ringdown, chain and
@@ -64,7 +67,8 @@ the specification. The table keeps every serious finding, the change made, and t
        which would leave a permanent open item.
      - serious
      - The script is written with the drawn core.
-     - Not built yet, since the core is not drawn; listed in signoff/pending (``rule_script``).
+     - The rules bench of signoff/biquad.toml on the drawn core (rows ``lu_b`` and ``wide_space``), with
+       tests on small layouts.
 
 Review of the first circuit
 ===========================
@@ -117,3 +121,14 @@ ratios and the waveforms of one clean run. The table keeps the cases taken up by
      - The kick starts and ends in the middle of ph1, and the release ring is taken off before the ring
        is compared with the equations.
      - ``ring_gain`` at every corner, against ``peak_gain``.
+   * - R7: the clear leaves v1 off its DC point by about 2.95 times OTA2's offset, and the step rings.
+     - serious
+     - OTA2's offset over the mismatch set is measured in its place in the core; the ring it predicts
+       (about 9 mV at three sigma at out) is recorded in doc/design-notes.md. The clear is unchanged.
+     - ``ota2_offset``; the model's first-hit and quiet-hit rows over the mismatch set are not built
+       yet (signoff/pending).
+   * - R9: ota_loop loaded out with an ideal 15 fF for the comparator.
+     - serious
+     - The comparator cell on out in every case, clocked by the ph2 line, with inn held low in ph2 so
+       that the latch has its decided state.
+     - ``ota_phase_margin`` at every corner.
