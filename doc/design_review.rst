@@ -25,7 +25,9 @@ the specification. The table keeps every serious finding, the change made, and t
      - serious
      - Separate common-centroid groups for the two integrators, summing nodes over their own units, and
        shields under crossings; under 0.1 fF each in the extracted core.
-     - Not covered yet: the core is not drawn. Listed in signoff/pending (``layout``, ``coupling``).
+     - The coupling bench of signoff/biquad.toml reads both from the extracted core (rows
+       ``coupling_v1_sum2`` and ``coupling_out_sum1``, under 100 aF each); ``q`` and ``f0_error`` on the
+       extracted core.
    * - The phase-margin bench looked at the easy phase; OTA2 in ph2 has the highest feedback factor.
      - serious
      - ota_loop prints ``pm_deg`` for each amplifier in each phase, and every value is judged.
@@ -54,7 +56,8 @@ the specification. The table keeps every serious finding, the change made, and t
    * - The 8 mV budget for out's offset and the comparator's offset is never checked with mismatch.
      - serious
      - Fixed-seed mismatch runs of the blocks print the comparator's trip error and out's offset.
-     - Not built yet; listed in signoff/pending (``offset_mismatch``).
+     - The offset and trip benches over 30 fixed-seed samples: ``ota1_offset``, ``ota2_offset`` and
+       ``trip_mismatch`` (three sigma), with the budget in doc/design-notes.md.
    * - Phase margin was judged without the 0.5 pF that the out pin allows.
      - serious
      - 0.5 pF on out in ota_loop's OTA2 cases (judged beside the unloaded cases), and in ringdown, chain and
@@ -64,4 +67,68 @@ the specification. The table keeps every serious finding, the change made, and t
        which would leave a permanent open item.
      - serious
      - The script is written with the drawn core.
-     - Not built yet, since the core is not drawn; listed in signoff/pending (``rule_script``).
+     - The rules bench of signoff/biquad.toml on the drawn core (rows ``lu_b`` and ``wide_space``), with
+       tests on small layouts.
+
+Review of the first circuit
+===========================
+
+The circuit as first built was reviewed against the difference equations of the solver's realised
+ratios and the waveforms of one clean run. The table keeps the cases taken up by the testbenches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R6: the tone build-up runs about 1.9 dB above the difference equations, and no bench measures
+       the peak gain.
+     - serious
+     - chain prints ``gain_db`` against the equations driven by the same vin samples, with out at the
+       first hit and v1's peak. The error was traced to OTA1's equation and to the slope of vin at the
+       sampling edge (doc/design-notes.md). Not mended yet.
+     - ``peak_gain`` at every corner; listed in signoff/pending while it misses.
+   * - R8: the start-up row began from bench currents that could not move out.
+     - serious
+     - The ring-down ramps vdd, iref, vcm and vth up from 0 V with rst_n held low.
+     - ``startup`` at every corner.
+   * - R10: the comparator bench loaded every phase line with 0.3 pF and judged none of its timing.
+     - serious
+     - Each line carries the gate width of its switches in the array and the 10 fF wire estimate.
+     - ``phase_gap``, ``early_lead``, ``comparator_clock_delay``, ``comparator_clock_lag`` and
+       ``comparator_clock_lead`` at every corner.
+   * - R11: rst_n rising near ph1's fall gives a runt on clr and a release inside ph2.
+     - serious
+     - rst_n sets a latch only while ph2 is high, and the clear is an SR latch released only while clk is
+       low and ph1 is high.
+     - ``release_clean`` and ``release_edge``: the comparator bench raises rst_n 1 ns before, at and
+       1 ns after ph1's fall.
+   * - R12: the trip point and the fit residual were printed but not judged.
+     - serious
+     - Project rows on both; the trip search prints no trip point at its bound.
+     - ``trip_point`` at every corner, ``fit_residual`` at every corner. The 3-sigma row over the
+       mismatch set waits for the mismatch runs (signoff/pending).
+   * - R13: the whole run took 46 minutes on 8 cores and about 290 CPU-minutes.
+     - serious
+     - 100 ns print step and a looser truncation bound, a chain that ends after its first hit, reject
+       and reject_release in one bench.
+     - CPU minutes of every bench at each corner in doc/design-notes.md.
+   * - R14: the ring-down kick's edges sat on sampling edges, so the ring's amplitude was a race.
+     - serious
+     - The kick starts and ends in the middle of ph1, and the release ring is taken off before the ring
+       is compared with the equations.
+     - ``ring_gain`` at every corner, against ``peak_gain``.
+   * - R7: the clear leaves v1 off its DC point by about 2.95 times OTA2's offset, and the step rings.
+     - serious
+     - OTA2's offset over the mismatch set is measured in its place in the core; the ring it predicts
+       (about 9 mV at three sigma at out) is recorded in doc/design-notes.md. The clear is unchanged.
+     - ``ota2_offset``; the model's first-hit and quiet-hit rows over the mismatch set are not built
+       yet (signoff/pending).
+   * - R9: ota_loop loaded out with an ideal 15 fF for the comparator.
+     - serious
+     - The comparator cell on out in every case, clocked by the ph2 line, with inn held low in ph2 so
+       that the latch has its decided state.
+     - ``ota_phase_margin`` at every corner.
