@@ -499,6 +499,7 @@ so the two extracted netlists were compared on the 20 samples of out and v1 afte
 |---|---|---|
 | Magic's extraction | 9.2 min | |
 | Reduced | 6.6 min | 0.037 mV rms on a 3.32 mV rms ring |
+| Schematic | 4.5 min | |
 
 v1 differed by 0.11 mV rms on a 10.1 mV rms ring and its offset by 0.10 mV, and both nodes cross
 their mean at the same samples. Q and f0_error of the reduced core have not yet been set against
