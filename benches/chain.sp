@@ -39,11 +39,31 @@ cload out 0 0.5p
 .control
 
 * run to the first hit after the tone starts
+* A decision right at the trip point can flip hit for a few ns and back (9 ns at ss_cold on the
+* extracted core), so a rise of hit counts only if hit is still high 1 us later.
 stop when v(mark) > 0.5
 run
-delete all
-stop when v(hit) > 0.5
-resume
+let latched = 0
+let tries = 0
+while latched < 0.5
+  delete all
+  stop when v(hit) > 0.5
+  resume
+  let rise = time[length(time) - 1]
+  let tries = tries + 1
+  if rise > 1.348e-3
+    let latched = 1
+  else
+    let check = 1e6 * (rise + 1u)
+    delete all
+    stop when v(timer) > $&check
+    resume
+    let latched = v(hit)[length(v(hit)) - 1] > 0.5
+  end
+  if tries > 40
+    let latched = 1
+  end
+end
 
 * then two more cycles, and at least the 100 cycles of tone that power is read over
 let now = time[length(time) - 1]

@@ -76,8 +76,14 @@ xlatchreset rst_sampledb rst_n rst_sampled vdd vss sg13g2_nand2_1
 * an SR latch of kit gates: rst_n low sets clr at once, and the release request, true only while
 * clk is low and ph1 is still high, resets it just after a falling clk edge
 xrequest requestb clkb ph1 rst_sampled vdd vss sg13g2_nand3_1
-xclrb clrb requestb clr vdd vss sg13g2_nand2_2
-xclr clr rst_n clrb vdd vss sg13g2_nand2_2
+xclearheldb clearheldb requestb clearheld vdd vss sg13g2_nand2_1
+xclearheld clearheld rst_n clearheldb vdd vss sg13g2_nand2_1
+
+* clear lines
+* the lines run beside the phase lines across the array, and with the latch on them a phase edge
+* set the clear again at ff_hot, so the latch drives them through inverters
+xclr clr clearheldb vdd vss sg13g2_inv_2
+xclrb clrb clearheld vdd vss sg13g2_inv_2
 
 * delayed clear
 * clrd follows clr and is released by the first phc after it

@@ -504,3 +504,30 @@ so the two extracted netlists were compared on the 20 samples of out and v1 afte
 v1 differed by 0.11 mV rms on a 10.1 mV rms ring and its offset by 0.10 mV, and both nodes cross
 their mean at the same samples. Q and f0_error of the reduced core have not yet been set against
 Magic's netlist in a full ringdown.
+
+## Clear set again by a phase edge at ff_hot
+
+In the first whole run on the extracted core, the chain at ff_hot saw clr set again 64 ns after a
+rising clk edge with rst_n high, three times in 1.3 ms, and released at the next falling edge. The
+clear latch drove the clr and clrb lines itself, and those lines run beside the phase lines across the
+array, where the extraction gives them tens of fF of coupling. The latch now holds its state on nodes
+of its own, and inv_2 gates drive the two lines. The comparator bench's release rows stay met at the
+three corners (release_edge 0.94, 1.65 and 0.64 ns at tt, ss_cold and ff_hot, schematic generator).
+
+## Near-trip decision stopping the chain
+
+On the extracted core at ss_cold, out reached the threshold at tone cycle 84 (28.6 mV sampled at the
+end of ph1), and the comparator, deciding at its trip point, raised hit for 9 ns and let it fall. The
+chain's stop on the first rise of hit took that as the first hit and ended the run at the 100-cycle
+power window, before the latched hit near cycle 105, so first_hit_cycles had no value. The chain now
+counts a rise of hit only when hit is still high 1 us later.
+
+## Q of the extracted core
+
+The whole run on the extracted core (reduced netlist, ringdown of the supply-ramp bench) read Q = 63.3
+at tt and 65.0 at ff_hot with f0 errors of -0.51% and -0.58%, where the schematic reads 49.0 and the
+static ratios of the extracted array (ustab.wiring) give 48.7. The extraction lists about 1 fF from
+each of the alpha4, alpha5 and alpha23 driven plates to sum2, 1.7 to 1.8 fF from out to each of their
+right plates, and 5.1 fF from sum1 to alpha6's driven plate, and a first reading of the charge each
+of these moves in a cycle does not account for a rise of 30%. The cause is not found yet, and the row
+is listed in signoff/pending with these figures.
