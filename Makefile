@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG = signoff/ustab.toml
 
-.PHONY: run test pytest signoff array layout extract crossings
+.PHONY: run test pytest signoff array layout extract wiring crossings
 
 run:
 	$(PYTHON) -m ustab.solver
@@ -24,6 +24,12 @@ extract: layout
 	$(PYTHON) -m ustab.reduce build/extracted/biquad.spice build/extracted/biquad_reduced.spice
 
 array:
+	$(PYTHON) -m ustab.array > ip/sc_array.sp
+
+# the wiring of the drawn array, which the solver sets delta and alpha4 against, then the array again;
+# run it after a layout change, twice if the trims moved
+wiring: extract
+	$(PYTHON) -m ustab.wiring --table build/extracted/biquad_reduced.spice > ustab/wiring_table.py
 	$(PYTHON) -m ustab.array > ip/sc_array.sp
 
 CROSSINGS = ss_cold_high ff_hot_low ss_cold_fastpassives ff_hot_slowpassives

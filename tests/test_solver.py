@@ -124,15 +124,71 @@ def test_delta_is_its_own_small_capacitor():
 
 
 def test_realised_network():
-    table = solver.capacitor_table(33.0)
+    table = solver.capacitor_table(33.0, wiring=None)
     realised = solver.response(solver.realised_alphas(table))
     assert realised.q == pytest.approx(50, rel=0.005)
     assert realised.f0_hz == pytest.approx(FS_HZ / 20, rel=5e-4)
     assert realised.peak_gain_db == pytest.approx(0, abs=0.1)
 
 
+# a wiring table of the form of ustab/wiring_table.py, with figures near those of the drawn array
+WIRING = ({"C_A": 5.5, "alpha1": 5.2, "alpha6": 5.1, "C_B": 23.3, "alpha23": 2.1, "alpha4": 2.1, "alpha5": 1.9},
+          {"alpha23_l_sum2": 1.03, "alpha4_l_sum2": 1.03, "alpha5_l_sum2": 1.05})
+
+
+def test_delta_and_alpha4_set_against_the_wiring():
+    plain = {entry.name: entry for entry in solver.capacitor_table(33.0, wiring=None)}
+    table = solver.capacitor_table(33.0, wiring=WIRING)
+    entries = {entry.name: entry for entry in table}
+    wired = solver.response(solver.wired_alphas({name: entry.value_ff for name, entry in entries.items()}, WIRING))
+    assert wired.q == pytest.approx(50, rel=0.005)
+    assert wired.peak_gain_db == pytest.approx(0, abs=0.1)
+    # the driven plates take damping away, so delta grows; the gain coefficient then needs more alpha4
+    assert entries["delta"].value_ff > plain["delta"].value_ff + 0.5
+    assert entries["alpha4"].value_ff > plain["alpha4"].value_ff
+    for name in ("C_A", "alpha1", "alpha6", "C_B", "alpha23", "alpha5"):
+        assert entries[name].value_ff == plain[name].value_ff
+    # without the delta set against it, the same wiring raises Q by more than a fifth
+    unset = solver.response(solver.wired_alphas({name: entry.value_ff for name, entry in plain.items()}, WIRING))
+    assert unset.q > 60
+
+
+def test_cycle_without_coupling_is_the_closed_form():
+    alphas = solver.design()
+    closed = solver.response(alphas)
+    coupled = solver.response(dict(alphas, alpha23_l_sum2=1e-13))
+    assert coupled.q == pytest.approx(closed.q, rel=1e-6)
+    assert coupled.f0_hz == pytest.approx(closed.f0_hz, rel=1e-9)
+    assert coupled.peak_gain_db == pytest.approx(closed.peak_gain_db, abs=1e-3)
+
+
+def test_driven_coupling_of_alpha23_raises_q_in_proportion():
+    # first order: the v1 feedback a1 c23 takes a1 c23 / 2 from 1 - r
+    alphas = solver.design()
+    base = solver.response(alphas)
+    damping = [1 / solver.response(dict(alphas, alpha23_l_sum2=c)).q for c in (0.0005, 0.001)]
+    assert damping[0] < 1 / base.q
+    assert (1 / base.q - damping[1]) / (1 / base.q - damping[0]) == pytest.approx(2, rel=0.05)
+    # a coupling of the other sign adds damping
+    assert 1 / solver.response(dict(alphas, alpha23_l_sum2=-0.0005)).q > 1 / base.q
+    # alpha5's driven plate only scales what alpha1 reads, and moves Q by far less
+    shifted = solver.response(dict(alphas, alpha5_l_sum2=0.001)).q
+    assert abs(shifted - base.q) < 0.3 * abs(solver.response(dict(alphas, alpha23_l_sum2=0.001)).q - base.q)
+
+
+@pytest.mark.parametrize("c23, c5", [(0.001, 0.0), (0.001, 0.002), (0.0, 0.002)])
+def test_driven_coupling_known_pole_radius(c23, c5):
+    # r^2 is the determinant of the cycle map, written out from its charge equations:
+    # (1 + c5 + a5) (1 + c23) / ((1 + c23 + a2) (1 + c5 - a1 c23))
+    alphas = solver.design()
+    a1, a2, a5 = alphas["alpha1"], alphas["alpha2"], alphas["alpha5"]
+    coupled = solver.response(dict(alphas, alpha23_l_sum2=c23, alpha5_l_sum2=c5))
+    determinant = (1 + c5 + a5) * (1 + c23) / ((1 + c23 + a2) * (1 + c5 - a1 * c23))
+    assert coupled.r ** 2 == pytest.approx(determinant, rel=1e-9)
+
+
 def test_realised_network_other_unit():
-    table = solver.capacitor_table(50.0)
+    table = solver.capacitor_table(50.0, wiring=None)
     realised = solver.response(solver.realised_alphas(table))
     assert realised.q == pytest.approx(50, rel=0.005)
     assert realised.f0_hz == pytest.approx(FS_HZ / 20, rel=5e-4)

@@ -27,6 +27,32 @@ def test_known_answer(capsys):
     assert result["coupling_alpha1_l_sum1_af"] == pytest.approx(30.0)
     assert result["coupling_v1_sum2_af"] == pytest.approx(20.0)
     assert result["coupling_out_sum1_af"] == 0.0
+    # alpha4's driven plate to sum2 stays out of every ratio and is printed as its own coupling
+    assert result["coupling_alpha4_l_sum2_af"] == pytest.approx(2000.0)
+    assert result["coupling_alpha23_l_sum2_af"] == 0.0
+
+
+def test_driven_plate_of_alpha23_raises_wired_q():
+    text = open(CASES + "wiring_known.spice").read()
+    devices, wires, nets = wiring.read(text)
+    _, wired, _ = wiring.ratios(devices, wires, nets)
+    grown = dict(wires)
+    grown[frozenset(("alpha23_l", "sum2"))] = 0.5
+    _, more, _ = wiring.ratios(devices, grown, nets)
+    assert more["alpha23_l_sum2"] > 0
+    assert solver.response(more).q > solver.response(wired).q + 1
+    # it is not counted into C_B as well
+    assert more["alpha4"] == wired["alpha4"]
+
+
+def test_table_is_python_with_the_wiring(capsys):
+    assert wiring.main(["--table", CASES + "wiring_known.spice"]) == 0
+    namespace = {}
+    exec(capsys.readouterr().out, namespace)
+    assert namespace["WIRING_FF"]["C_B"] == pytest.approx(4.0)
+    assert namespace["WIRING_FF"]["alpha5"] == pytest.approx(0.75)
+    assert namespace["WIRING_FF"]["C_A"] == pytest.approx(1.6)
+    assert namespace["DRIVEN_FF"]["alpha4_l_sum2"] == pytest.approx(2.0)
 
 
 def test_wider_positive_feedback_raises_q():

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ustab import solver
+
 # hit is read this long before each rising clk edge, well inside its 1.0 us valid window
 SAMPLE_MARGIN_S = 20e-9
 
@@ -195,24 +197,24 @@ def biquad_trajectory(alphas, vin):
     vin[j] is the input at the j-th sampling instant (the rising clk edge, where ph2e opens), taken
     from vcm. out[j] is out at the end of the ph1 that follows, and v1[j] is v1 at the end of the ph2
     just before instant j, when alpha2 and alpha3 take their sample. alpha6 is unswitched, so v1
-    carries -alpha6 vin[j] at once.
+    carries -alpha6 vin[j] at once. Driven-plate couplings among the ratios (solver.DRIVEN_NAMES)
+    enter through the cycle's charge equations (solver.cycle).
     """
     names = ("alpha1", "alpha2", "alpha3", "alpha4", "alpha5", "alpha6")
     missing = [name for name in names if name not in alphas]
     if missing:
         raise ValueError(f"missing ratios: {', '.join(missing)}")
-    a1, a2, a3, a4, a5, a6 = (_finite(alphas[name], name) for name in names)
+    ratios = {name: _finite(alphas[name], name) for name in names}
+    ratios.update({name: _finite(alphas[name], name) for name in solver.DRIVEN_NAMES if name in alphas})
     vin = np.asarray(vin, dtype=float)
     if vin.ndim != 1 or not vin.size or not np.all(np.isfinite(vin)):
         raise ValueError("vin must be a non-empty one-dimensional record of finite samples")
 
     out, v1 = np.empty_like(vin), np.empty_like(vin)
-    charge_a, previous = 0.0, 0.0
+    charge, previous = 0.0, 0.0
     for j, sample in enumerate(vin):
-        v1[j] = charge_a - a6 * sample
-        previous = ((1 + a5) * previous + a3 * v1[j] + a4 * sample) / (1 + a2)
+        charge, v1[j], previous = solver.cycle(ratios, charge, previous, sample)
         out[j] = previous
-        charge_a -= a1 * previous
     return {"out": out, "v1": v1}
 
 

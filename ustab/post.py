@@ -55,7 +55,10 @@ def marker_time(waves):
 
 
 def realised_alphas():
-    return solver.realised_alphas(solver.capacitor_table())
+    """Ratios of the drawn array with the wiring of its extraction (ustab/wiring_table.py), the
+    network of the extracted core that ringdown, chain and reject simulate."""
+    table = solver.capacitor_table()
+    return solver.wired_alphas({entry.name: entry.value_ff for entry in table}, solver.extracted_wiring())
 
 
 def ideal_response(waves, vdd, release_s):

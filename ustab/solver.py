@@ -33,6 +33,12 @@ SMALLEST_UNITS = {"ota1": 4, "ota2": 2}
 
 PAPER_PLACES = 6
 ALPHA_NAMES = ("alpha1", "alpha2", "alpha3", "alpha4", "alpha5", "alpha6")
+# Wiring capacitance from the driven plate of alpha23, alpha4 and alpha5 to sum2, over C_B. It moves
+# no charge by the end of ph1, but in ph2 each driven plate swings to its next input while sum2 holds
+# its charge, so out in ph2, which alpha1 and alpha5 sample, is off its ph1 value by
+# (c23 (out - v1) - c4 vin - c5 out) / (1 + c5). alpha23's plate carries v1 there, which feeds v1 back
+# on itself through alpha1 and takes damping away: 1.03 fF (c23 = 0.0016) raises Q from 48.7 to 66.
+DRIVEN_NAMES = ("alpha23_l_sum2", "alpha4_l_sum2", "alpha5_l_sum2")
 
 
 @dataclass(frozen=True)
@@ -145,12 +151,77 @@ def _alphas(values):
     return result
 
 
+def _driven(alphas):
+    values = [float(alphas.get(name, 0.0)) for name in DRIVEN_NAMES]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("driven-plate couplings must be finite")
+    return values
+
+
+def cycle(alphas, charge, out, vin):
+    """One clock cycle of the charge equations: the ph2 before a sampling instant, then its ph1.
+
+    charge is OTA1's state (v1 = charge - alpha6 vin), out is out at the end of the last ph1 and vin
+    the sample at the instant. Returns (charge, v1, out) after the cycle, out at the end of the ph1.
+    With no driven-plate coupling this is the structure 3 recursion of H(z).
+    """
+    a1, a2, a3, a4, a5, a6 = _alphas(alphas)
+    c23, c4, c5 = _driven(alphas)
+    # ph2: v1 + a1 out_ph2 = charge - a6 vin, and sum2's held charge gives
+    # c23 v1 + (1 + c5) out_ph2 = (1 + c23) out - c4 vin
+    determinant = (1 + c5) - a1 * c23
+    rhs1, rhs2 = charge - a6 * vin, (1 + c23) * out - c4 * vin
+    v1 = (rhs1 * (1 + c5) - a1 * rhs2) / determinant
+    out_ph2 = (rhs2 - c23 * v1) / (1 + c5)
+    charge = charge - a1 * out_ph2
+    # ph1: the right plates join sum2 with the charge they took at the end of ph2
+    out = ((1 + c5 + a5) * out_ph2 + (c23 + a3) * v1 + (c4 + a4) * vin) / (1 + c23 + a2)
+    return charge, v1, out
+
+
+def _state_space(alphas):
+    """x' = A x + B vin and out = C x + D vin, with x = (charge, out) before a cycle."""
+    columns = [cycle(alphas, 1.0, 0.0, 0.0), cycle(alphas, 0.0, 1.0, 0.0)]
+    a = np.array([[columns[0][0], columns[1][0]], [columns[0][2], columns[1][2]]])
+    driven = cycle(alphas, 0.0, 0.0, 1.0)
+    b = np.array([driven[0], driven[2]])
+    return a, b, a[1], b[1]
+
+
+def _coupled_response(alphas, fs_hz):
+    a, b, c, d = _state_space(alphas)
+    poles = np.linalg.eigvals(a)
+    pole = poles[int(np.argmax(poles.imag))]
+    if pole.imag <= 0:
+        raise ValueError("the poles are real (Q below 0.5)")
+    s = complex(np.log(pole)) * fs_hz
+    q = abs(s) / (2 * -s.real) if s.real != 0 else math.inf
+    r, theta = float(abs(pole)), float(np.angle(pole))
+    width = max(abs(1 - r), 1e-9)
+    omega = np.concatenate([np.linspace(1e-6, math.pi - 1e-6, 8193),
+                            np.clip(np.linspace(theta - 40 * width, theta + 40 * width, 40001), 1e-9, math.pi - 1e-9)])
+    z = np.exp(1j * omega)
+    # H(z) = C (zI - A)^-1 B + D, with the 2x2 inverse written out
+    det = (z - a[0, 0]) * (z - a[1, 1]) - a[0, 1] * a[1, 0]
+    x0 = ((z - a[1, 1]) * b[0] + a[0, 1] * b[1]) / det
+    x1 = (a[1, 0] * b[0] + (z - a[0, 0]) * b[1]) / det
+    magnitude = np.abs(c[0] * x0 + c[1] * x1 + d)
+    index = int(np.argmax(magnitude))
+    peak = float(magnitude[index])
+    gain_db = 20 * math.log10(peak) if peak > 0 else -math.inf
+    return Response(f0_hz=abs(s) / (2 * math.pi), q=q, peak_gain_db=gain_db,
+                    peak_hz=float(omega[index]) * fs_hz / (2 * math.pi), r=r, theta=theta)
+
+
 def response(alphas, fs_hz=FS_HZ):
     """f0, Q and peak gain of the structure 3 H(z) for any set of ratios alpha1 to alpha6.
 
     f0 is the pole frequency |s|/2pi and Q = |s| / (2 (-Re s)), with s = ln(p)/T of the upper pole p,
-    so a growing response has a negative Q. Real poles raise ValueError.
+    so a growing response has a negative Q. Real poles raise ValueError. Ratios that carry
+    driven-plate couplings (DRIVEN_NAMES) are solved from the cycle's charge equations instead.
     """
+    if any(_driven(alphas)):
+        return _coupled_response(alphas, fs_hz)
     a1, a2, a3, a4, a5, a6 = _alphas(alphas)
     d0, d1, d2 = 1 + a2, -(2 + a2 + a5 - a1 * a3), 1 + a5
     numerator = a4 - a3 * a6
@@ -345,12 +416,74 @@ NETWORK = (
 )
 
 
-def capacitor_table(unit_ff=UNIT_FF, alphas=None, smallest_units=None):
+def wired_alphas(values_ff, wiring):
+    """Ratios of capacitor values in fF (delta apart) with the wiring of the drawn array added:
+    wiring = (WIRING_FF, DRIVEN_FF) of ustab/wiring_table.py, or None for the drawn ratios alone."""
+    values = dict(values_ff)
+    values["alpha23"] = values["alpha23"] + values.pop("delta")
+    extra, driven = wiring if wiring else ({}, {})
+    for name, value in extra.items():
+        values[name] += value
+    a2 = values["alpha23"] / values["C_B"]
+    result = {"alpha1": values["alpha1"] / values["C_A"], "alpha2": a2, "alpha3": a2,
+              "alpha4": values["alpha4"] / values["C_B"], "alpha5": values["alpha5"] / values["C_B"],
+              "alpha6": values["alpha6"] / values["C_A"]}
+    result.update({name: value / values["C_B"] for name, value in driven.items()})
+    return result
+
+
+def extracted_wiring():
+    """The wiring table of the drawn array, from its last extraction (ustab/wiring_table.py)."""
+    from ustab import wiring_table
+    return wiring_table.WIRING_FF, wiring_table.DRIVEN_FF
+
+
+def _delta_against_wiring(values, wiring, q):
+    """delta in fF for which the wired network has pole Q q (bisection on 1/Q, which rises with delta
+    and is negative where the network grows)."""
+    def damping(delta):
+        return 1 / response(wired_alphas(dict(values, delta=delta), wiring)).q
+    low, high = 0.05 * values["delta"], 5.0 * values["delta"]
+    if not (damping(low) < 1 / q < damping(high)):
+        raise ValueError(f"no delta between {low:.3f} and {high:.3f} fF gives Q {q:g} with the wiring")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if damping(middle) < 1 / q:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def _alpha4_against_wiring(values, wiring, gain_db):
+    """alpha4 in fF for which the wired network has the peak gain gain_db (bisection; the gain
+    coefficient alpha4 - alpha3 alpha6 rises with alpha4)."""
+    def peak(alpha4):
+        return response(wired_alphas(dict(values, alpha4=alpha4), wiring)).peak_gain_db
+    low, high = 0.97 * values["alpha4"], 1.2 * values["alpha4"]
+    if not (peak(low) < gain_db < peak(high)):
+        raise ValueError(f"no alpha4 between {low:.3f} and {high:.3f} fF gives {gain_db:+.2f} dB with the wiring")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if peak(middle) < gain_db:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def capacitor_table(unit_ff=UNIT_FF, alphas=None, smallest_units=None, wiring="extracted"):
     """cap_cmim sizes for every capacitor of the network.
 
     Each OTA's group is scaled so that its smallest capacitor is a whole number of units
     (smallest_units, 4 for OTA1 and 2 for OTA2 by default). alpha23 repeats alpha5's units and trim,
     and delta carries alpha2 - alpha5, so that the small difference that sets Q is one capacitor.
+    With wiring (see wired_alphas), delta is set so that the network with that wiring has the Q of
+    the design, and then alpha4 so that it has the design's peak gain: the drawn array's driven
+    plates couple to sum2 and take damping away (see DRIVEN_NAMES), delta is the one capacitor that
+    sets the damping, and the larger delta also takes from the gain coefficient alpha4 - alpha3 alpha6.
+    wiring = "extracted" takes the table of the last extraction (extracted_wiring); None draws the
+    design's ratios alone.
     """
     if not (isinstance(unit_ff, (int, float)) and math.isfinite(unit_ff) and unit_ff > 0):
         raise ValueError(f"unit capacitance must be a positive number of fF, got {unit_ff}")
@@ -378,6 +511,17 @@ def capacitor_table(unit_ff=UNIT_FF, alphas=None, smallest_units=None):
     targets["delta"] = a2 * scale["ota2"] - alpha5_value
     if targets["delta"] <= 0:
         raise ValueError("alpha2 does not exceed alpha5")
+    if wiring == "extracted":
+        wiring = extracted_wiring()
+    if wiring:
+        drawn = {name: units * unit_value + (cap_cmim_ff(*trim) if trim else 0.0)
+                 for name, (units, trim) in shapes.items() if name != "delta"}
+        drawn["delta"] = targets["delta"]
+        designed = response(alphas)
+        targets["delta"] = _delta_against_wiring(drawn, wiring, designed.q)
+        drawn["delta"] = targets["delta"]
+        targets["alpha4"] = _alpha4_against_wiring(drawn, wiring, designed.peak_gain_db)
+        shapes["alpha4"] = _realise(targets["alpha4"], unit_value)
     shapes["delta"] = _realise(targets["delta"], unit_value, units=0)
 
     values = {}
@@ -463,7 +607,12 @@ def report(q, ratio, gain_db, unit_ff, ks_db):
     total = sum(entry.value_ff for entry in table)
     lines.append(f"  total {total:.1f} fF")
 
-    lines += ["", "realised network"]
+    values = {entry.name: entry.value_ff for entry in table}
+    wired = response(wired_alphas(values, extracted_wiring()))
+    lines += ["", "delta and alpha4 are set against the wiring of the drawn array (ustab/wiring_table.py)",
+              f"  with that wiring: Q {wired.q:.3f}, f0 {wired.f0_hz:.2f} Hz (fs/{FS_HZ / wired.f0_hz:.4f}), "
+              f"peak {wired.peak_gain_db:+.3f} dB"]
+    lines += ["", "realised network, drawn capacitors alone"]
     for label, area in (("typical", AREA_FF_PER_UM2), ("area -10%", 0.9 * AREA_FF_PER_UM2),
                         ("area +10%", 1.1 * AREA_FF_PER_UM2)):
         realised = response(realised_alphas(table, area))

@@ -7,14 +7,21 @@ of the core, nothing in that of the array alone) and is found when not given.
 
 A wiring capacitance counts where its charge moves as a capacitor of the network does. OTA2 is read at
 the end of ph1 and OTA1 at the end of ph2, so:
-- out to sum2, out to any summing-side plate of OTA2, and alpha23's driven plate to sum2 act as C_B;
+- out to sum2 and out to any summing-side plate of OTA2 act as C_B;
 - a driven plate of OTA2's group to any of its summing-side plates acts as part of that driven
   plate's capacitor, since all of them switch together;
-- alpha4's and alpha5's driven plates to sum2 move no charge by the end of ph1 and are left out;
+- the driven plates of alpha23, alpha4 and alpha5 to sum2 are kept as couplings of their own
+  (solver.DRIVEN_NAMES): in ph1 alpha23's acts as C_B, and in ph2 each of them moves out while sum2
+  holds its charge, which solver.response solves from the cycle's charge equations;
 - v1 to sum1 and v1 to alpha1's summing-side plate act as C_A, alpha1's own plates as alpha1, and
   n6 or vin to sum1 as alpha6.
 Couplings that act on no single ratio (v1 to sum2, out and alpha1's driven plate to sum1, vin to sum2)
 are printed apart, in aF.
+
+    python3 -m ustab.wiring --table NETLIST > ustab/wiring_table.py
+
+writes the wiring of each capacitor and the driven-plate couplings, in fF, as the table that
+solver.capacitor_table sets delta against.
 """
 
 import argparse
@@ -50,8 +57,8 @@ def read(text):
     return devices, wiring, nets
 
 
-def ratios(devices, wiring, nets, prefix=""):
-    """Drawn and wired ratios, as two dicts of alpha1 to alpha6, and the couplings apart in aF."""
+def values(devices, wiring, nets, prefix=""):
+    """Drawn and wired capacitor values and the driven-plate couplings to sum2, all in fF."""
     def name(net):
         return net if net in TOP_NETS else prefix + net
 
@@ -74,22 +81,40 @@ def ratios(devices, wiring, nets, prefix=""):
                  alpha1=device("alpha1_r", "alpha1_l"), alpha6=device("sum1", "n6"))
 
     wired = dict(drawn)
-    wired["C_B"] += wire("out", "sum2") + wire("alpha23_l", "sum2") + sum(wire("out", plate) for plate in summing)
+    wired["C_B"] += wire("out", "sum2") + sum(wire("out", plate) for plate in summing)
     for cap in GROUP_TWO:
         wired[cap] += sum(wire(f"{cap}_l", plate) for plate in summing)
     wired["C_A"] += wire("v1", "sum1") + wire("v1", "alpha1_r")
     wired["alpha1"] += wire("alpha1_l", "alpha1_r")
     wired["alpha6"] += wire("n6", "sum1") + wire("vin", "sum1")
 
-    def alphas(values):
-        a2 = values["alpha23"] / values["C_B"]
-        return {"alpha1": values["alpha1"] / values["C_A"], "alpha2": a2, "alpha3": a2,
-                "alpha4": values["alpha4"] / values["C_B"], "alpha5": values["alpha5"] / values["C_B"],
-                "alpha6": values["alpha6"] / values["C_A"]}
+    driven = {f"{cap}_l_sum2": wire(f"{cap}_l", "sum2") for cap in GROUP_TWO}
+    return drawn, wired, driven
+
+
+def alphas(values, driven=None):
+    """Ratios alpha1 to alpha6 of capacitor values in fF, with driven-plate couplings over C_B."""
+    a2 = values["alpha23"] / values["C_B"]
+    result = {"alpha1": values["alpha1"] / values["C_A"], "alpha2": a2, "alpha3": a2,
+              "alpha4": values["alpha4"] / values["C_B"], "alpha5": values["alpha5"] / values["C_B"],
+              "alpha6": values["alpha6"] / values["C_A"]}
+    for key, value in (driven or {}).items():
+        result[key] = value / values["C_B"]
+    return result
+
+
+def ratios(devices, wiring, nets, prefix=""):
+    """Drawn and wired ratios, as two dicts of alpha1 to alpha6 (wired with the driven-plate
+    couplings of solver.DRIVEN_NAMES), and the couplings apart in aF."""
+    drawn, wired, driven = values(devices, wiring, nets, prefix)
+
+    def wire(first, second):
+        name = lambda net: net if net in TOP_NETS else prefix + net
+        return wiring.get(frozenset((name(first), name(second))), 0.0)
 
     apart = {"v1_sum2": wire("v1", "sum2"), "out_sum1": wire("out", "sum1"),
              "alpha1_l_sum1": wire("alpha1_l", "sum1"), "vin_sum2": wire("vin", "sum2")}
-    return alphas(drawn), alphas(wired), {key: value * 1e3 for key, value in apart.items()}
+    return alphas(drawn), alphas(wired, driven), {key: value * 1e3 for key, value in apart.items()}
 
 
 def find_prefix(nets):
@@ -103,6 +128,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ustab.wiring", description=__doc__.splitlines()[0])
     parser.add_argument("netlist", nargs="?", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--prefix")
+    parser.add_argument("--table", action="store_true", help="write the wiring table for the solver")
     args = parser.parse_args(argv)
     try:
         if not args.netlist:
@@ -110,8 +136,12 @@ def main(argv=None):
         with open(args.netlist) as handle:
             devices, wiring, nets = read(handle.read())
         prefix = find_prefix(nets) if args.prefix is None else args.prefix
+        drawn_ff, wired_ff, driven_ff = values(devices, wiring, nets, prefix)
+        if args.table:
+            sys.stdout.write(table_source(args.netlist, drawn_ff, wired_ff, driven_ff))
+            return 0
         drawn, wired, apart = ratios(devices, wiring, nets, prefix)
-        response = {label: solver.response(values) for label, values in (("drawn", drawn), ("wired", wired))}
+        response = {label: solver.response(ratio) for label, ratio in (("drawn", drawn), ("wired", wired))}
     except (OSError, ValueError) as error:
         sys.stderr.write(f"ustab.wiring: {error}\n")
         return 1
@@ -124,7 +154,21 @@ def main(argv=None):
         print(f"peak_{label}_db = {result.peak_gain_db:.3f}")
     for key, value in apart.items():
         print(f"coupling_{key}_af = {value:.3f}")
+    for key, value in driven_ff.items():
+        print(f"coupling_{key}_af = {value * 1e3:.3f}")
     return 0
+
+
+def table_source(netlist, drawn, wired, driven):
+    lines = [f"# generated by python3 -m ustab.wiring --table {netlist} (make wiring); do not edit",
+             "# wiring capacitance of the drawn array that acts as part of each capacitor, in fF",
+             "WIRING_FF = {"]
+    lines += [f'    "{key}": {wired[key] - drawn[key]:.4f},' for key in ("C_A", "alpha1", "alpha6", "C_B",
+                                                                      "alpha23", "alpha4", "alpha5")]
+    lines += ["}", "# driven plate to sum2, in fF (solver.DRIVEN_NAMES)", "DRIVEN_FF = {"]
+    lines += [f'    "{key}": {value:.4f},' for key, value in driven.items()]
+    lines += ["}", ""]
+    return "\n".join(lines)
 
 
 if __name__ == "__main__":
