@@ -10,9 +10,6 @@ Ustab detecting a tone at f0, one copy on its own supply
 vdd vdd 0 {vdd}
 viref_supply iref_supply 0 {vdd}
 iref iref_supply iref 1u
-* the reference's own output capacitance; with only the bias diode's gates on the pin, the run
-* stopped with a time step too small at iref, at tt and ss_cold on the extracted core
-ciref iref 0 1p
 vcm_source vcm_source 0 {vdd/2}
 rcm vcm_source vcm 10k
 vth_source vth_source 0 {vdd/2+0.03}

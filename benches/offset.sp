@@ -14,8 +14,8 @@ rin vin_source vin 1k
 * phase lines held in ph1 with the clear closed
 * the clear puts each OTA in unity feedback, so v1 and out sit at vcm plus its offset
 vhigh high 0 {vdd}
-xbias iref vbn vdd 0 bias
-xcore vin vcm vbn high 0 0 high high 0 0 high high 0 high 0 out v1 vdd 0 biquad
+xbias iref vdd 0 bias
+xcore vin vcm iref high 0 0 high high 0 0 high high 0 high 0 out v1 vdd 0 biquad
 cload out 0 0.5p
 
 .control

@@ -34,9 +34,9 @@ vin_source vin_source 0 pwl(0 0 {ramp} {vdd/2} {kick_start} {vdd/2} {kick_start+
 rin vin_source vin 1k
 
 * circuit
-xbias iref vbn vdd 0 bias
+xbias iref vdd 0 bias
 xphase clk rst_n ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb phc clr clrb clrd clrdb vdd 0 phase_generator
-xcore vin vcm vbn ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb clr clrb clrd clrdb out v1 vdd 0 biquad
+xcore vin vcm iref ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb clr clrb clrd clrdb out v1 vdd 0 biquad
 xcomparator out vth phc hit vdd 0 comparator
 cload out 0 0.5p
 

@@ -524,10 +524,35 @@ counts a rise of hit only when hit is still high 1 us later.
 
 ## Q of the extracted core
 
-The whole run on the extracted core (reduced netlist, ringdown of the supply-ramp bench) read Q = 63.3
-at tt and 65.0 at ff_hot with f0 errors of -0.51% and -0.58%, where the schematic reads 49.0 and the
-static ratios of the extracted array (ustab.wiring) give 48.7. The extraction lists about 1 fF from
-each of the alpha4, alpha5 and alpha23 driven plates to sum2, 1.7 to 1.8 fF from out to each of their
-right plates, and 5.1 fF from sum1 to alpha6's driven plate, and a first reading of the charge each
-of these moves in a cycle does not account for a rise of 30%. The cause is not found yet, and the row
-is listed in signoff/pending with these figures.
+The first whole run on the extracted core (reduced netlist, ringdown of the supply-ramp bench, run at
+b56b574) read Q = 63.3 at tt, 60.5 at ss_cold and 65.0 at ff_hot with f0 errors of -0.51%, -0.48% and
+-0.58%, where the schematic reads 49.0 and the static ratios of the extracted array (ustab.wiring as it
+then was) gave 48.7.
+
+Cause. The extraction gives 1.03, 1.03 and 1.05 fF from the driven (bottom) plates of alpha23, alpha4
+and alpha5 to sum2. By the end of ph1 such a coupling moves no charge that the static ratios miss, but
+in ph2 sum2 holds its charge while each driven plate swings to its next input: alpha23's to v1, which is
+moving as OTA1 integrates. out in ph2 then sits off its ph1 value by (c23 (out - v1) - c4 vin - c5 out)
+/ (1 + c5), with each c over C_B, and alpha1 reads out in ph2. The v1 term feeds v1 back on itself
+through alpha1 (a1 c23 = 0.0016 a cycle), against a damping of 1 - r = 0.0031, so Q rises by about a
+third. The charge equations of one cycle with these couplings (solver.cycle) give Q = 63.95 and an f0
+error of -0.46% for the extracted array, against 63.3 and -0.51% from the ring-down at tt. The
+coupling does not come from one strap: moving the channel lines of OTA2's group behind a vss line
+changed it by 6%, and moving the switched units to other rows moved it between units, which points at
+the field between each switched unit and the C_B units and lines around it (scratch layouts, not kept).
+
+Fix. The couplings are geometric and the same at every corner, and delta is the one capacitor that
+sets the damping, so the solver sets delta against the wiring of the drawn array: `make wiring` extracts
+the core and writes ustab/wiring_table.py (the wiring that acts as part of each capacitor, and the three
+driven-plate couplings), and solver.capacitor_table chooses delta so that the network with that wiring
+has Q = 50, then alpha4 so that it keeps 0 dB of peak gain, since the larger delta also takes from the
+gain coefficient alpha4 - alpha3 alpha6. delta went from 4.25 to 5.03 fF (1.815 um square) and
+alpha4's trim from 1.620 x 1.725 to 1.845 x 1.850 um; a second extraction moved no trim. The drawn
+capacitors alone now give Q = 40.9, and with the extracted wiring 50.03 (ustab.wiring on the reduced
+netlist). The row wired_q of signoff/biquad.toml holds that figure between 47 and 53, so the table cannot
+fall behind the layout unseen. ringdown, chain and reject compare the circuit with the equations of
+that wired network (post.realised_alphas).
+
+Ringdown on the extracted core after the fix (signoff sim, run folders build/v2): Q = 49.63 at tt and
+50.83 at ff_hot, f0 error +0.14% and +0.07%, ring_gain -0.06 and -0.08 dB, fit residual 0.03% and
+0.06%. The ss_cold run of the same batch stopped on the supply ramp (next section).
