@@ -33,9 +33,9 @@ wiring: extract
 	$(PYTHON) -m ustab.array > ip/sc_array.sp
 
 CROSSINGS = ss_cold_high ff_hot_low ss_cold_fastpassives ff_hot_slowpassives
-CROSSING_BENCHES = ota_loop comparator trip offset
+CROSSING_BENCHES = ota_loop comparator trip offset chain
 
-crossings:
+crossings: extract
 	for corner in $(CROSSINGS); do \
 		signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner || exit 1; \
 	done

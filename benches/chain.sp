@@ -1,8 +1,9 @@
 Ustab detecting a tone at f0, one copy on its own supply
 .include ../ip/ustab.sp
 
-* a looser truncation bound (trtol) cuts the timepoints by half; at 100 and 200 the run stopped on a small step
-.options reltol=1e-5 vntol=1e-7 trtol=50
+* ngspice's own truncation bound (trtol 7): on the extracted core a looser one (50) let the run stop
+* with a time step too small at iref, or flip the clear latch on a phase edge, at ss_cold
+.options reltol=1e-5 vntol=1e-7
 
 .param period=5u release_request={7.75*period} tone_start={48.5*period} amplitude=0.1
 

@@ -1,8 +1,9 @@
 Ustab rejecting a tone of equal amplitude at f0/2, released from its clear at the tone's peak
 .include ../ip/ustab.sp
 
-* a looser truncation bound (trtol) cuts the timepoints by half; at 100 and 200 the run stopped on a small step
-.options reltol=1e-5 vntol=1e-7 trtol=50
+* ngspice's own truncation bound (trtol 7): on the extracted core a looser one (50) let the run stop
+* with a time step too small at iref, or flip the clear latch on a phase edge, at ss_cold
+.options reltol=1e-5 vntol=1e-7
 
 * the clear opens on the falling clk edge at 8.5 periods (42.5 us), where the 5 kHz tone peaks
 .param period=5u release_request={7.75*period} amplitude=0.1 peak_phase=13.5

@@ -546,7 +546,7 @@ sets the damping, so the solver sets delta against the wiring of the drawn array
 the core and writes ustab/wiring_table.py (the wiring that acts as part of each capacitor, and the three
 driven-plate couplings), and solver.capacitor_table chooses delta so that the network with that wiring
 has Q = 50, then alpha4 so that it keeps 0 dB of peak gain, since the larger delta also takes from the
-gain coefficient alpha4 - alpha3 alpha6. delta went from 4.25 to 5.03 fF (1.815 um square) and
+gain coefficient alpha4 - alpha3 alpha6. delta went from 4.25 to 5.23 fF (1.815 um square) and
 alpha4's trim from 1.620 x 1.725 to 1.845 x 1.850 um; a second extraction moved no trim. The drawn
 capacitors alone now give Q = 40.9, and with the extracted wiring 50.03 (ustab.wiring on the reduced
 netlist). The row wired_q of signoff/biquad.toml holds that figure between 47 and 53, so the table cannot
@@ -556,3 +556,26 @@ that wired network (post.realised_alphas).
 Ringdown on the extracted core after the fix (signoff sim, run folders build/v2): Q = 49.63 at tt and
 50.83 at ff_hot, f0 error +0.14% and +0.07%, ring_gain -0.06 and -0.08 dB, fit residual 0.03% and
 0.06%. The ss_cold run of the same batch stopped on the supply ramp (next section).
+
+## Time step too small at iref, and the clear set again, on the extracted core
+
+After the delta change the ringdown at ss_cold stopped 3.8 us into the supply ramp with a time step too
+small at iref, and reject at ss_cold stopped at 715 us the same way, with 1 pF added on the bench's
+reference source (signoff sim, run folders build/v2). The bias cell then joined the diode node iref to
+the OTAs' vbn through one square of rsil whose only purpose was to keep the two ports apart, and the
+r3_cmc model of that square warned of its current density during the operating point. Cut runs of the
+ring-down at ss_cold (eight periods, scratch decks not kept) passed 3.8 us with the square replaced by a
+1 Ohm resistor or with 1 pF on iref, and stopped there with the square removed and nothing added. The
+bias cell now has no link: the OTAs take their bias from iref itself, and a 1 pF cap_cmim bypasses the
+line, which also holds it against the kicks that the OTA tails' gates take at each phase edge. The
+ring-down at ss_cold then ran through (Q 48.53, f0 error +0.18%, build/v3).
+
+The chain and reject still failed at ss_cold with that bias (build/v3): reject stopped with a time step
+too small at iref 0.3 us after the release, and in the chain the clear latch was set again about 70 ns
+after five rising clk edges, with rst_n high, where ph2 rises. Both benches ran with trtol 50. A cut of
+reject at ss_cold stopped at the same instant with trtol 50 and ran through with trtol 7, with
+method=trap it stopped later, and the whole chain and reject at ss_cold with trtol 7 gave one clean
+release, first hit at cycle 104, 6.72 uW and gain_db +1.90 dB, and no hit at f0/2 (scratch copies of the
+run decks, two ngspice threads each: 31 and 47 CPU-minutes). The latch flips thus come from the time
+steps and not from the circuit, as in the section on spurious releases above, and chain and reject now
+run at ngspice's own truncation bound. Their CPU time is in the table of benches.
