@@ -113,8 +113,9 @@ ratios and the waveforms of one clean run. The table keeps the cases taken up by
        mismatch set waits for the mismatch runs (signoff/pending).
    * - R13: the whole run took 46 minutes on 8 cores and about 290 CPU-minutes.
      - serious
-     - 100 ns print step and a looser truncation bound, a chain that ends after its first hit, reject
-       and reject_release in one bench.
+     - 100 ns print step, a chain that ends after its first hit, reject and reject_release in one bench,
+       and a reduced extracted netlist (merged fingers and rsil chains). The looser truncation bound of
+       chain and reject (trtol 50) was dropped again after it stopped runs on the extracted core.
      - CPU minutes of every bench at each corner in doc/design-notes.md.
    * - R14: the ring-down kick's edges sat on sampling edges, so the ring's amplitude was a race.
      - serious
@@ -132,3 +133,17 @@ ratios and the waveforms of one clean run. The table keeps the cases taken up by
      - The comparator cell on out in every case, clocked by the ph2 line, with inn held low in ph2 so
        that the latch has its decided state.
      - ``ota_phase_margin`` at every corner.
+   * - Q of the extracted core read 63.3 at tt and 65.0 at ff_hot against 40 to 62: about 1 fF from the
+       driven plates of alpha23, alpha4 and alpha5 to sum2 moves out in ph2, where alpha1 reads it, and
+       alpha23's plate then carries v1.
+     - serious
+     - The solver sets delta, then alpha4, against the wiring of the drawn array (ustab/wiring_table.py,
+       written by ``make wiring``), so that the wired network has Q = 50 and 0 dB peak gain.
+     - ``q`` and ``f0_error`` on the extracted core at every corner; ``wired_q`` in signoff/biquad.toml
+       holds the wired network of the extracted netlist between 47 and 53.
+   * - The run stopped with a time step too small at iref, or the clear latch flipped on a phase edge, at
+       ss_cold on the extracted core.
+     - serious
+     - The bias cell lost the rsil link between iref and vbn and gained a 1 pF bypass; chain and reject
+       run at ngspice's own truncation bound.
+     - ringdown, chain and reject at every corner in the whole run.
