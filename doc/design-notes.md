@@ -200,6 +200,10 @@ and the four-unit stage with 1.75 mm (about 24 kOhm) recovers the margin. Three 
 degrees of margin at ff_hot, and were not taken further. The static current at ss_cold and ff_hot with
 the kept stage is 6.02 and 6.21 uA. The power row's figure itself comes from the chain.
 
+With the kept stage, the chain on the extracted core read 7.75 uW at tt, 6.72 uW at ss_cold and 10.80 uW
+at ff_hot (signoff sim, run folders build/v4, after the bias and delta changes), so the stretch row
+power_low, which the specification states at tt, is met with 0.25 uW to spare.
+
 ## Crossings of the ranges
 
 `make crossings` runs the short benches at four corners beyond the three of the specification:
@@ -579,3 +583,19 @@ release, first hit at cycle 104, 6.72 uW and gain_db +1.90 dB, and no hit at f0/
 run decks, two ngspice threads each: 31 and 47 CPU-minutes). The latch flips thus come from the time
 steps and not from the circuit, as in the section on spurious releases above, and chain and reject now
 run at ngspice's own truncation bound. Their CPU time is in the table of benches.
+
+## Run time with the drawn core
+
+Single-thread wall minutes of `signoff sim` on the extracted core, with ten runs sharing the 8 cores
+(run folders build/v4, Sparse 1.3 solver): chain 22, 24 and 20 minutes and reject 30, 33 and 29 minutes
+at tt, ss_cold and ff_hot, with the truncation bound back at trtol 7. Two changes were measured on a
+40-period cut of the ring-down at tt (scratch copies of the run deck, one at a time):
+
+| Change | Wall time of the cut | Kept |
+|---|---|---|
+| none (Sparse 1.3) | 4 min 15 s | |
+| KLU as the matrix solver | 3 min 7 s (-27%); out within 1.6 uV of the Sparse run on a 1.2 mV rms ring, v1 within 4.3 uV | yes |
+| comparator removed from the ring-down | 2 min 31 s against 3 min 20 s (-24%), under another load | no: the ring-down keeps the comparator's load and its reset kick on out |
+
+Every bench now runs with KLU (the [spice] options of signoff/ustab.toml). The CPU minutes of the whole
+run are in the README's table of benches.
