@@ -222,6 +222,22 @@ Every OTA stays above 55 degrees, and the nominal offsets stay under 0.02 mV. Th
 against slow transistors give the lowest margin, because the shorter nulling resistor moves the zero
 toward the right half-plane.
 
+After the bias change and with the drawn core extracted, `make crossings` ran every bench of the
+crossings configuration (ota_loop, comparator, trip and offset on their schematics or the extracted
+core as in signoff/ustab.toml, and the chain, the shortest whole-core run, on the extracted core):
+
+| Crossing | ota_loop worst | resolve | trip | gap | early lead | phc after ph2e | first hit | power | gain_db |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.32 V, -40 C, wcs | 73.4 deg | 36.7 to 37.3 ns | 0.77 mV | 38.5 ns | 12.8 to 13.2 ns | 1.14 ns | 104 | 8.41 uW | +1.94 dB |
+| ff, 1.08 V, 125 C, bcs | 67.2 deg | 52.3 to 54.8 ns | 0.13 mV | 58.1 ns | 27.3 to 27.6 ns | 1.43 ns | 85 | 8.03 uW | +2.38 dB |
+| ss, 1.08 V, -40 C, bcs | 64.2 deg | 46.6 to 47.3 ns | -0.07 mV | 59.3 ns | 15.0 to 15.3 ns | 1.72 ns | 105 | 6.72 uW | +1.72 dB |
+| ff, 1.32 V, 125 C, wcs | 74.7 deg | 46.9 to 48.6 ns | 0.77 mV | 45.3 ns | 24.5 to 24.8 ns | 1.12 ns | 85 | 10.80 uW | +2.66 dB |
+
+Every figure lies inside its row's limits except gain_db, which misses its +-1 dB at every crossing as it
+does at the three corners (signoff/pending). The fast transistors detect at cycle 85, earlier than the
+104 of the three corners, with the highest gain_db. No block stopped working, so no crossing became a
+row of its own.
+
 ## Bench CPU time against the plan's budget
 
 At tt on this machine (one ngspice thread a run, wall time of `signoff sim`, schematic with the second
