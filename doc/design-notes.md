@@ -416,6 +416,14 @@ gm and Miller capacitor gives a tracking lag of about 0.23 us and three times th
 mechanism is not yet quantified well enough to correct alpha6 in the solver, and no ratio has been
 changed. The row peak_gain misses and is listed in signoff/pending.
 
+On the extracted core, against the equations of the wired network (which has 0 dB of peak gain once
+delta and alpha4 are set against the wiring), the chain read gain_db +2.14, +1.90 and +2.17 dB at tt,
+ss_cold and ff_hot (signoff sim, build/v5), and +1.72 to +2.66 dB at the four crossings. The ratio falls
+through the build-up, from about +2.7 to +3.2 dB in the first f0 periods (gain_first_db) to +1.5 to
++2.4 dB in the last (gain_last_db), where a wrong gain coefficient alone would hold it constant. The
+spread over the corners, 0.3 dB, is also smaller than the spread that OTA1's gm would give the tracking
+mechanism above, so that mechanism is not confirmed, and no ratio has been changed for it.
+
 ## Ring-down kick on a sampling edge
 
 The kick's edges sat on rising clk edges, where ph2e opens alpha4's sample of vin, and out rang at 5.8 mV
