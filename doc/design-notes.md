@@ -623,3 +623,20 @@ at tt, ss_cold and ff_hot, with the truncation bound back at trtol 7. Two change
 
 Every bench now runs with KLU (the [spice] options of signoff/ustab.toml). The CPU minutes of the whole
 run are in the README's table of benches.
+
+The whole `.ci/run` at 7e159c6 (clean clone, 8 cores, KLU) took 33 minutes. Wall minutes of each run,
+read from its run folder (one ngspice thread, up to eight runs at once):
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ringdown | 19.8 | 19.0 | 19.2 |
+| chain | 12.7 | 12.7 | 12.2 |
+| reject | 19.8 | 18.4 | 18.3 |
+| comparator | 2.2 | 2.0 | 2.3 |
+| ota_loop | 0.5 | 0.2 | 0.4 |
+| trip, 30 samples at tt | 2.1 | | |
+| offset, 30 samples at tt | 0.3 | | |
+
+About 162 CPU-minutes in all, against the budget of 120 and 30 minutes, which stays open in
+signoff/pending.
+
