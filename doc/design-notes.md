@@ -640,3 +640,14 @@ read from its run folder (one ngspice thread, up to eight runs at once):
 About 162 CPU-minutes in all, against the budget of 120 and 30 minutes, which stays open in
 signoff/pending.
 
+## Ring-down accuracy on the extracted core
+
+The ring-down deck of the whole run at tt (run folder of the CI run at 7e159c6, extracted core, KLU,
+trtol 200), run again alone at half the tolerances (reltol 2.5e-7, vntol 2.5e-9; scratch copy, one
+thread, 21.4 minutes), read Q = 49.78 and an f0 error of +0.145%, against 49.28 and +0.142% at reltol
+5e-7. f0 moves by 0.003 points, but Q moves by 1.0%, twice the 0.5% that the run-time cut allows; on the
+schematic the same halving had moved Q by 0.25%. The Sparse run of the core before the bias change read
+49.63 (build/v2). The ring-down therefore stays at reltol 5e-7 in this commit with its accuracy check
+missed, listed in signoff/pending; a run at reltol 1.25e-7 was started to see whether 2.5e-7 is close
+enough to take, and its figure is not in this commit.
+
