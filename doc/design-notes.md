@@ -424,6 +424,14 @@ through the build-up, from about +2.7 to +3.2 dB in the first f0 periods (gain_f
 spread over the corners, 0.3 dB, is also smaller than the spread that OTA1's gm would give the tracking
 mechanism above, so that mechanism is not confirmed, and no ratio has been changed for it.
 
+The same chain deck at tt with the tone at half the amplitude, 50 mV (scratch copy of the CI run's deck
+at 7e159c6, extracted core, run through all 270 periods, since out stayed under the threshold), read
+gain_db +2.38 dB, +4.17 dB in the first f0 period and +2.14 dB in the last, against +2.14, +3.19 and
++2.01 dB with 100 mV. The excess grows as the tone shrinks, so part of it adds to out whatever the
+tone's amplitude, which a ratio error would not do. The equations start at rest, while the circuit
+starts from the ring that the clear's release leaves (0.64 mV at out in the ring-down at tt, decaying
+over about 318 cycles), which is one such part; its share has not been computed yet.
+
 ## Ring-down kick on a sampling edge
 
 The kick's edges sat on rising clk edges, where ph2e opens alpha4's sample of vin, and out rang at 5.8 mV
