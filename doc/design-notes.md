@@ -656,6 +656,8 @@ thread, 21.4 minutes), read Q = 49.78 and an f0 error of +0.145%, against 49.28 
 5e-7. f0 moves by 0.003 points, but Q moves by 1.0%, twice the 0.5% that the run-time cut allows; on the
 schematic the same halving had moved Q by 0.25%. The Sparse run of the core before the bias change read
 49.63 (build/v2). The ring-down therefore stays at reltol 5e-7 in this commit with its accuracy check
-missed, listed in signoff/pending; a run at reltol 1.25e-7 was started to see whether 2.5e-7 is close
-enough to take, and its figure is not in this commit.
+missed, listed in signoff/pending. A third run at reltol 1.25e-7 (vntol 1.25e-9, 24.5 minutes alone)
+read Q = 49.48 and +0.139%: from 5e-7 to 2.5e-7 Q rose by 1.0%, and from 2.5e-7 to 1.25e-7 it fell by
+0.6%, so the figure scatters by about 1% rather than converging, and halving the tolerance once more
+does not buy the 0.5%. All three lie between 49.3 and 49.8, inside the row's 40 to 62.
 
