@@ -416,6 +416,17 @@ NETWORK = (
 )
 
 
+def ratios(values, driven=None):
+    """alpha1 to alpha6 of capacitor values in fF (alpha23 with delta in it), and any driven-plate
+    couplings to sum2 (DRIVEN_NAMES, in fF) over C_B."""
+    a2 = values["alpha23"] / values["C_B"]
+    result = {"alpha1": values["alpha1"] / values["C_A"], "alpha2": a2, "alpha3": a2,
+              "alpha4": values["alpha4"] / values["C_B"], "alpha5": values["alpha5"] / values["C_B"],
+              "alpha6": values["alpha6"] / values["C_A"]}
+    result.update({name: value / values["C_B"] for name, value in (driven or {}).items()})
+    return result
+
+
 def wired_alphas(values_ff, wiring):
     """Ratios of capacitor values in fF (delta apart) with the wiring of the drawn array added:
     wiring = (WIRING_FF, DRIVEN_FF) of ustab/wiring_table.py, or None for the drawn ratios alone."""
@@ -424,12 +435,7 @@ def wired_alphas(values_ff, wiring):
     extra, driven = wiring if wiring else ({}, {})
     for name, value in extra.items():
         values[name] += value
-    a2 = values["alpha23"] / values["C_B"]
-    result = {"alpha1": values["alpha1"] / values["C_A"], "alpha2": a2, "alpha3": a2,
-              "alpha4": values["alpha4"] / values["C_B"], "alpha5": values["alpha5"] / values["C_B"],
-              "alpha6": values["alpha6"] / values["C_A"]}
-    result.update({name: value / values["C_B"] for name, value in driven.items()})
-    return result
+    return ratios(values, driven)
 
 
 def extracted_wiring():
@@ -547,10 +553,7 @@ def realised_alphas(table, area_ff_per_um2=AREA_FF_PER_UM2):
         if entry.trim_w_um:
             value += cap_cmim_ff(entry.trim_w_um, entry.trim_l_um, area_ff_per_um2)
         values[entry.name] = value
-    a2 = (values["alpha23"] + values["delta"]) / values["C_B"]
-    return {"alpha1": values["alpha1"] / values["C_A"], "alpha2": a2, "alpha3": a2,
-            "alpha4": values["alpha4"] / values["C_B"], "alpha5": values["alpha5"] / values["C_B"],
-            "alpha6": values["alpha6"] / values["C_A"]}
+    return wired_alphas(values, None)
 
 
 def report(q, ratio, gain_db, unit_ff, ks_db):

@@ -94,13 +94,7 @@ def values(devices, wiring, nets, prefix=""):
 
 def alphas(values, driven=None):
     """Ratios alpha1 to alpha6 of capacitor values in fF, with driven-plate couplings over C_B."""
-    a2 = values["alpha23"] / values["C_B"]
-    result = {"alpha1": values["alpha1"] / values["C_A"], "alpha2": a2, "alpha3": a2,
-              "alpha4": values["alpha4"] / values["C_B"], "alpha5": values["alpha5"] / values["C_B"],
-              "alpha6": values["alpha6"] / values["C_A"]}
-    for key, value in (driven or {}).items():
-        result[key] = value / values["C_B"]
-    return result
+    return solver.ratios(values, driven)
 
 
 def ratios(devices, wiring, nets, prefix=""):
