@@ -1,10 +1,10 @@
 .include biquad.sp
-.include bias.sp
+.include bias4.sp
 .include phase_generator.sp
 .include comparator.sp
 
 .subckt ustab4 vin vcm vth iref clk rst_n mid out hit vdd vss
-xbias iref vdd vss bias
+xbias iref vdd vss bias4
 xphase clk rst_n ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb phc clr clrb clrd clrdb vdd vss phase_generator
 
 * two sections of the same drawn core, synchronously tuned
