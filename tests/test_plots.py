@@ -56,3 +56,12 @@ def test_q_limits_absent_or_garbled_fail(tmp_path, text):
     sample(tmp_path, 1, "q = 48.5\n")
     with pytest.raises(ValueError):
         plots.q_mismatch(tmp_path, tmp_path / "q.png", limits)
+
+
+def test_cascade_response_is_one_section_squared(tmp_path):
+    single = plots.frequency_response(tmp_path / "one.png")
+    figures = plots.cascade_response(tmp_path / "two.png")
+    assert figures["atten_db"] == pytest.approx(2 * single["atten_db"], abs=0.01)
+    # two synchronous sections of Q 50 at 10 kHz: 0.64 f0/Q
+    assert figures["bandwidth_hz"] == pytest.approx(0.6436 * 10019 / 50, rel=0.02)
+    assert (tmp_path / "two.png").stat().st_size > 0

@@ -52,6 +52,38 @@ def frequency_response(path):
     return {"atten_db": -half + response.peak_gain_db}
 
 
+def cascade_response(path):
+    """ustab4: two sections of the drawn core in cascade, the square of one section's response."""
+    plt = _pyplot()
+    alphas = post.realised_alphas()
+    response = solver.response(alphas)
+    frequency = np.geomspace(1e3, 90e3, 2000)
+    section_db = 20 * np.log10(np.abs(solver.frequency_response(alphas, frequency)))
+    cascade_db = 2 * section_db
+    half = float(np.interp(response.f0_hz / 2, frequency, cascade_db))
+    near = np.linspace(0.98, 1.02, 4001) * response.f0_hz
+    near_db = 40 * np.log10(np.abs(solver.frequency_response(alphas, near)))
+    inside = near[near_db >= near_db.max() - 3]
+    bandwidth = float(inside[-1] - inside[0])
+
+    figure, axis = plt.subplots(figsize=(4.2, 2.6))
+    axis.semilogx(frequency / 1e3, section_db, linewidth=0.6, color="gray", label="one section")
+    axis.semilogx(frequency / 1e3, cascade_db, color="tab:blue", label="ustab4, two sections")
+    axis.plot([response.f0_hz / 2e3], [half], "o", color="tab:red")
+    axis.annotate(f"f0/2: {half:.1f} dB", (response.f0_hz / 2e3, half), textcoords="offset points",
+                  xytext=(-70, 4))
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("out / vin (dB)")
+    axis.set_ylim(-110, 5)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(loc="lower right", fontsize=6)
+    axis.set_title(f"charge equations, two drawn cores: -3 dB width {bandwidth:.0f} Hz")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    return {"atten_db": -half + 2 * response.peak_gain_db, "bandwidth_hz": bandwidth}
+
+
 def ringdown(folder, path, vdd=1.2):
     plt = _pyplot()
     waves = post.renamed(measure.load_waveforms(Path(folder) / "ringdown.txt"))
@@ -149,6 +181,7 @@ def main(argv=None):
     runs = Path(args.runs)
     try:
         print("frequency response", frequency_response(out / "frequency-response.png"))
+        print("ustab4 frequency response", cascade_response(out / "ustab4-frequency-response.png"))
         print("ring-down", ringdown(runs / "ringdown" / "tt", out / "ringdown.png"))
         print("build-up", buildup(runs / "chain" / "tt", out / "buildup.png"))
         print("Q over mismatch", q_mismatch(runs / "model", out / "q-mismatch.png"))
