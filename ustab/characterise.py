@@ -1,7 +1,8 @@
 """Block parameters of the real-number model, simulated in place in the extracted core.
 
 The model and agreement benches call characterise() with signoff's header and netlist of the run,
-and write_parameters() gives the parameter file of model/ustab_model.sv.
+and write_parameters() gives the parameter file of model/ustab_model.sv. characterise_cascade() does
+the same for the two sections of ustab4, each in place in the cascade with its own devices.
 """
 
 import math
@@ -20,6 +21,10 @@ CASES = ("ota1_ph1", "ota1_ph2", "ota2_ph1", "ota2_ph2")
 AMPLIFIERS = ("ota1", "ota2")
 # each amplifier is characterised in the phase in which it integrates
 INTEGRATING = {"ota1": "ota1_ph2", "ota2": "ota2_ph1"}
+# case prefixes of the two sections of ustab4
+SECTIONS = ("s1_", "s2_")
+# pin load on mid and on out, as the benches' load on out
+PIN_LOAD = "0.5p"
 
 # capacitor groups by their (top, bottom) plates; inner nets of the array carry the prefix
 GROUPS = {
@@ -171,27 +176,119 @@ def loop_circuit(header, netlist, opened, units):
                   f"vret_{case} j_{case} s_{case} dc 0",
                   f"iinj_{case} 0 j_{case} dc 0 ac 0"]
 
-    lines += ["", "* capacitor units, each its own instance for its own mismatch"]
+    return lines + unit_lines(units)
+
+
+def unit_lines(units, prefix=""):
+    lines = ["", "* capacitor units, each its own instance for its own mismatch"]
     groups = sorted({group for group, _, _ in units})
     counts = {group: 0 for group in groups}
     for group, w, l in units:
-        lines.append(f"xunit_{group}_{counts[group]} plate_{group} 0 cap_cmim w={w:.4f}u l={l:.4f}u")
+        lines.append(f"xunit_{prefix}{group}_{counts[group]} plate_{prefix}{group} 0 cap_cmim w={w:.4f}u l={l:.4f}u")
         counts[group] += 1
-    lines += [f"vplate_{group} plate_{group} 0 dc 0 ac 1" for group in groups]
+    lines += [f"vplate_{prefix}{group} plate_{prefix}{group} 0 dc 0 ac 1" for group in groups]
     return lines
 
 
-def operating_point_deck(circuit, vdd):
-    """The circuit's operating point, every node printed to operating_point.txt.
+def cascade_cases():
+    return [prefix + case for prefix in SECTIONS for case in CASES]
+
+
+def cascade_circuit(header, netlist, opened, units, cases=None):
+    """The loop cases of both sections of ustab4 (or those named) and a set of capacitor units for
+    each section, without analyses. Every case holds the whole cascade from bias4, and opens one
+    amplifier of one section while the other three stay closed at DC, so that section 1's OTA2
+    drives mid with section 2's input and the pin on it, and section 2 drives out with the
+    comparator and the pin."""
+    vdd = supply(header)
+    lines = ["model characterisation of ustab4: amplifiers in place in the extracted cores, capacitor units",
+             f".include {header}", f".include {netlist}", opened.rstrip(),
+             "",
+             ".subckt model_cascade vdd p1 p1b p2 p2b vcm g1a s1a g2a s2a v1a mid g1b s1b g2b s2b v1b out",
+             "vsupply_ref supply_ref 0 {vdd}",
+             "iref supply_ref iref 1u",
+             "vcm_source vcm_source 0 {vdd/2}",
+             "rcm vcm_source vcm 10k",
+             "vin_source vin_source 0 {vdd/2}",
+             "rin vin_source vin 1k",
+             "xbias iref vdd 0 bias4",
+             "xcore1 vin vcm iref p1 p1b p2 p2b p1 p1b p2 p2b 0 vdd 0 vdd mid v1a vdd 0 s1a s2a g1a g2a biquad_open",
+             "xcore2 mid vcm iref p1 p1b p2 p2b p1 p1b p2 p2b 0 vdd 0 vdd out v1b vdd 0 s1b s2b g1b g2b biquad_open",
+             "ldc1a v1a s1a 1G",
+             "ldc2a mid s2a 1G",
+             "ldc1b v1b s1b 1G",
+             "ldc2b out s2b 1G",
+             f"cmid mid 0 {PIN_LOAD}",
+             f"cout out 0 {PIN_LOAD}",
+             "",
+             "* comparator on out, held in precharge as in the cases of one core",
+             "rth vth_source vth 10k",
+             "vth_source vth_source 0 {vdd/2+0.03}",
+             "xcomparator out vth 0 hit vdd 0 comparator",
+             ".ends model_cascade",
+             "",
+             "vdd vdd 0 {vdd}",
+             ".options rshunt=1e12"]
+    for section, prefix in enumerate(SECTIONS):
+        for case in CASES:
+            amplifier, phase = case.split("_")
+            name = prefix + case
+            if cases is not None and name not in cases:
+                continue
+            held = "vdd vdd 0 0 vdd" if phase == "ph1" else "vdd 0 vdd vdd 0"
+            # g1 s1 g2 s2 v1 out of each section; the amplifier under test gets g, s and o
+            ports = [[f"{node}_{name}" for node in (f"sum1{side}", f"sum1{side}", f"sum2{side}", f"sum2{side}",
+                                                     f"v1{side}", "mid" if side == "a" else "out")]
+                     for side in ("a", "b")]
+            tested = ports[section]
+            if amplifier == "ota1":
+                tested[0], tested[1], tested[4] = f"g_{name}", f"s_{name}", f"o_{name}"
+            else:
+                tested[2], tested[3], tested[5] = f"g_{name}", f"s_{name}", f"o_{name}"
+            lines += [f"x{name} {held} cm_{name} {' '.join(ports[0])} {' '.join(ports[1])} model_cascade",
+                      f"vinj_{name} g_{name} j_{name} dc 0 ac 1",
+                      f"vret_{name} j_{name} s_{name} dc 0",
+                      f"iinj_{name} 0 j_{name} dc 0 ac 0"]
+    if units:
+        for prefix in SECTIONS:
+            lines += unit_lines(units, prefix)
+    return lines
+
+
+def operating_point_deck(circuit, vdd, cases=CASES, start=None):
+    """The circuit's operating point, every node printed to operating_point.txt, from the node
+    voltages start if given.
 
     With the clock low, the comparator's output latch has both inputs low, and its operating point
     lands on the latch's metastable point, where the four copies found none at ss_cold. Each latch
     is therefore started in the state of hit low.
     """
-    latches = " ".join(f"v(x{case}.xcomparator.{node})={level:g}" for case in CASES
+    latches = " ".join(f"v(x{case}.xcomparator.{node})={level:g}" for case in cases
                        for node, level in (("held", 0), ("heldb", vdd), ("spare", vdd)))
-    return "\n".join(circuit + ["", f".nodeset {latches}", ".control", "op", "set width=1000",
-                                "print all > operating_point.txt", ".endc", ".end"]) + "\n"
+    lines = list(circuit) + [""]
+    if start:
+        lines += nodeset_lines(start)
+    return "\n".join(lines + [f".nodeset {latches}", ".control", "op", "set width=1000",
+                              "print all > operating_point.txt", ".endc", ".end"]) + "\n"
+
+
+def nodeset_lines(nodes):
+    entries = [f"v({name})={value:.10e}" for name, value in sorted(nodes.items())]
+    return [(".nodeset " if index == 0 else "+ ") + " ".join(entries[index:index + 8])
+            for index in range(0, len(entries), 8)]
+
+
+def spread(nodes, case, cases):
+    """Node voltages of one case's instance copied to the instances of other cases, as a start for
+    their operating point. Each top-level node is kept only where the circuit's lines name it."""
+    result = {}
+    for name, value in nodes.items():
+        if case not in name:
+            result[name] = value
+            continue
+        for other in cases:
+            result[name.replace(case, other)] = value
+    return result
 
 
 def node_voltages(path):
@@ -221,37 +318,53 @@ def node_voltages(path):
     return nodes
 
 
-def loop_deck(circuit, vdd, nodes):
-    """The loop, capacitance and swing analyses, each starting from the operating point nodes."""
+def loop_deck(circuit, vdd, nodes, prefixes=("",), swing=True):
+    """The loop, capacitance and swing analyses, each starting from the operating point nodes, for the
+    cases of every section prefix."""
+    cases = [prefix + case for prefix in prefixes for case in CASES]
     groups = sorted({line.split()[1][len("plate_"):] for line in circuit if line.startswith("xunit_")})
-    entries = [f"v({name})={value:.10e}" for name, value in sorted(nodes.items())]
     # every analysis solves its own operating point, which this makes a single step
     lines = list(circuit) + ["", "* the operating point of the first run"]
-    lines += [(".nodeset " if index == 0 else "+ ") + " ".join(entries[index:index + 8])
-              for index in range(0, len(entries), 8)]
+    lines += nodeset_lines(nodes)
     lines += ["", ".control", "op"]
-    for amplifier, case in INTEGRATING.items():
-        lines += [f"let offset = (v(o_{case}) - v(cm_{case})) * 1e3", f'echo "{amplifier}_offset_mv = $&offset"']
-    voltages = " ".join(f"v({node}_{case})" for case in CASES for node in ("g", "s", "o", "cm"))
+    for prefix in prefixes:
+        for amplifier, case in INTEGRATING.items():
+            lines += [f"let offset = (v(o_{prefix}{case}) - v(cm_{prefix}{case})) * 1e3",
+                      f'echo "{prefix}{amplifier}_offset_mv = $&offset"']
+    voltages = " ".join(f"v({node}_{case})" for case in cases for node in ("g", "s", "o", "cm"))
     plates = " ".join(f"i(vplate_{group})" for group in groups)
-    currents = " ".join(f"i({source}_{case})" for case in CASES for source in ("vret", "vinj"))
+    currents = " ".join(f"i({source}_{case})" for case in cases for source in ("vret", "vinj"))
     lines += ["set wr_singlescale", "set wr_vecnames",
               "", "* voltage injection", f"ac dec {AC_POINTS_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}",
               f"wrdata ac_voltage.txt {voltages} {plates}",
               "", "* current injection"]
-    for case in CASES:
+    for case in cases:
         lines += [f"alter @vinj_{case}[acmag] = 0", f"alter @iinj_{case}[acmag] = 1"]
-    lines += [f"ac dec {AC_POINTS_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}", f"wrdata ac_current.txt {currents}",
-              "", "* swing, each amplifier in ph1 with its loop closed through the inductor"]
+    lines += [f"ac dec {AC_POINTS_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}", f"wrdata ac_current.txt {currents}"]
+    if swing:
+        lines += swing_lines(vdd, [f"{prefix}{amplifier}" for prefix in prefixes for amplifier in AMPLIFIERS])
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def swing_lines(vdd, amplifiers):
+    """DC sweeps of each amplifier (a section prefix and ota1 or ota2) in its ph1 case."""
+    lines = ["", "* swing, each amplifier in ph1 with its loop closed through the inductor"]
     # each side is swept from vcm outward, so that every point starts from its neighbour
     limit = round((vdd / 2 - SWEEP_MARGIN_V) / SWEEP_STEP_V) * SWEEP_STEP_V
-    for amplifier in AMPLIFIERS:
+    for amplifier in amplifiers:
         swept = f"{amplifier}_ph1"
         for side, sign in (("low", 1), ("high", -1)):
             lines += [f"dc vinj_{swept} 0 {sign * limit:g} {sign * SWEEP_STEP_V:g}",
                       f"wrdata swing_{amplifier}_{side}.txt v(g_{swept}) v(o_{swept}) v(cm_{swept})"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return lines
+
+
+def swing_deck(circuit, vdd, nodes, amplifier):
+    """The swing sweeps of one amplifier in a circuit that holds its ph1 case alone."""
+    lines = list(circuit) + ["", "* the operating point of the loop cases"] + nodeset_lines(nodes)
+    return "\n".join(lines + ["", ".control", "set wr_singlescale", "set wr_vecnames"]
+                     + swing_lines(vdd, [amplifier]) + [".endc", ".end"]) + "\n"
 
 
 def with_blocks(deck, header, netlist, blocks):
@@ -427,15 +540,43 @@ def run_ngspice(deck, folder, name):
     return output
 
 
+def section_parameters(folder, text, voltage_run, current_run, found, prefix=""):
+    """Parameters of one core, name -> value, from the runs of the cases with the section prefix."""
+    devices, wires, nets = wiring.read(text)
+    drawn, wired, driven = wiring.values(devices, wires, nets, wiring.find_prefix(nets))
+    apart = wiring.ratios(devices, wires, nets, wiring.find_prefix(nets))[2]
+    parameters = {}
+    for name in sorted(set(GROUPS.values())):
+        extra = wired[WIRING_NAMES[name]] - drawn[WIRING_NAMES[name]]
+        parameters[name] = capacitance_ff(voltage_run, prefix + name) + extra
+    parameters["v1_sum2"] = apart["v1_sum2"] * 1e-3
+    parameters["out_sum1"] = apart["out_sum1"] * 1e-3
+    parameters["alpha1l_sum1"] = apart["alpha1_l_sum1"] * 1e-3
+    for name in ("alpha23", "alpha4", "alpha5"):
+        parameters[f"{name}l_sum2"] = driven[f"{name}_l_sum2"]
+    loops = {case: loop_figures(voltage_run, current_run, prefix + case) for case in CASES}
+    for amplifier, case in INTEGRATING.items():
+        parameters[f"{amplifier}_gain"] = loops[case]["gain"]
+        parameters[f"{amplifier}_gbw_hz"] = loops[case]["gbw_hz"]
+        parameters[f"{amplifier}_offset"] = single(found, f"{prefix}{amplifier}_offset_mv") * 1e-3
+        swept = f"{prefix}{amplifier}_ph1"
+        names = [f"v(g_{swept})", f"v(o_{swept})", f"v(cm_{swept})"]
+        sides = [measure.load_waveforms(Path(folder) / f"swing_{prefix}{amplifier}_{side}.txt", names)
+                 for side in ("low", "high")]
+        low, high = swing(*(np.concatenate([side[name] for side in sides]) for name in names))
+        parameters[f"{amplifier}_swing_low"] = low
+        parameters[f"{amplifier}_swing_high"] = high
+    for case in CASES:
+        parameters[f"{case}_beta"] = loops[case]["beta"]
+    return parameters
+
+
 def characterise(folder, header, netlist):
     """Parameters of the model, name -> value, from the run's header and extracted netlist."""
     folder = Path(folder)
     text = Path(netlist).read_text()
     opened = opened_core(text)
     units = capacitor_units(text)
-    devices, wires, nets = wiring.read(text)
-    drawn, wired, driven = wiring.values(devices, wires, nets, wiring.find_prefix(nets))
-    apart = wiring.ratios(devices, wires, nets, wiring.find_prefix(nets))[2]
 
     vdd = supply(header)
     circuit = loop_circuit(header, netlist, opened, units)
@@ -446,30 +587,50 @@ def characterise(folder, header, netlist):
     current_run = load_complex(folder / "ac_current.txt")
     found.update(figures(run_ngspice(trip_deck(header, netlist), folder, "trip")))
 
-    parameters = {}
-    for name in sorted(set(GROUPS.values())):
-        extra = wired[WIRING_NAMES[name]] - drawn[WIRING_NAMES[name]]
-        parameters[name] = capacitance_ff(voltage_run, name) + extra
-    parameters["v1_sum2"] = apart["v1_sum2"] * 1e-3
-    parameters["out_sum1"] = apart["out_sum1"] * 1e-3
-    parameters["alpha1l_sum1"] = apart["alpha1_l_sum1"] * 1e-3
-    for name in ("alpha23", "alpha4", "alpha5"):
-        parameters[f"{name}l_sum2"] = driven[f"{name}_l_sum2"]
-    loops = {case: loop_figures(voltage_run, current_run, case) for case in CASES}
-    for amplifier, case in INTEGRATING.items():
-        parameters[f"{amplifier}_gain"] = loops[case]["gain"]
-        parameters[f"{amplifier}_gbw_hz"] = loops[case]["gbw_hz"]
-        parameters[f"{amplifier}_offset"] = single(found, f"{amplifier}_offset_mv") * 1e-3
-        swept = f"{amplifier}_ph1"
-        names = [f"v(g_{swept})", f"v(o_{swept})", f"v(cm_{swept})"]
-        sides = [measure.load_waveforms(folder / f"swing_{amplifier}_{side}.txt", names) for side in ("low", "high")]
-        low, high = swing(*(np.concatenate([side[name] for side in sides]) for name in names))
-        parameters[f"{amplifier}_swing_low"] = low
-        parameters[f"{amplifier}_swing_high"] = high
-    for case in CASES:
-        parameters[f"{case}_beta"] = loops[case]["beta"]
+    parameters = section_parameters(folder, text, voltage_run, current_run, found)
     parameters["trip"] = single(found, "trip_mv") * 1e-3
     return parameters
+
+
+def characterise_cascade(folder, header, netlist):
+    """Parameters of the two sections of ustab4, each a dict as characterise() gives; the trip point
+    of the comparator goes with section 2, which drives it."""
+    folder = Path(folder)
+    text = Path(netlist).read_text()
+    opened = opened_core(text)
+    units = capacitor_units(text)
+
+    vdd = supply(header)
+    cases = cascade_cases()
+    circuit = cascade_circuit(header, netlist, opened, units)
+
+    # The eight cases together found no operating point at tt by gmin or source stepping, while one
+    # case alone does; its nodes start the others.
+    first = cases[0]
+    run_ngspice(operating_point_deck(cascade_circuit(header, netlist, opened, [], [first]), vdd, [first]), folder,
+                "operating_point_first")
+    start = spread(node_voltages(folder / "operating_point.txt"), first, cases)
+    named = set(" ".join(circuit).split())
+    start = {name: value for name, value in start.items() if "." in name or name in named}
+    run_ngspice(operating_point_deck(circuit, vdd, cases, start), folder, "operating_point")
+    nodes = node_voltages(folder / "operating_point.txt")
+    found = figures(run_ngspice(loop_deck(circuit, vdd, nodes, SECTIONS, swing=False), folder, "loop"))
+    voltage_run = load_complex(folder / "ac_voltage.txt")
+    current_run = load_complex(folder / "ac_current.txt")
+
+    # Each amplifier's swing is swept with its own case alone: a DC step of all eight cases cost
+    # 18 of the loop deck's 26 s at tt.
+    for prefix in SECTIONS:
+        for amplifier in AMPLIFIERS:
+            case = f"{prefix}{amplifier}_ph1"
+            own = {name: value for name, value in nodes.items() if case in name or "_" not in name}
+            run_ngspice(swing_deck(cascade_circuit(header, netlist, opened, [], [case]), vdd, own,
+                                   prefix + amplifier), folder, f"swing_{prefix}{amplifier}")
+    found.update(figures(run_ngspice(trip_deck(header, netlist), folder, "trip")))
+
+    sections = [section_parameters(folder, text, voltage_run, current_run, found, prefix) for prefix in SECTIONS]
+    sections[1]["trip"] = single(found, "trip_mv") * 1e-3
+    return sections
 
 
 def write_parameters(parameters, path):

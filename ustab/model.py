@@ -19,7 +19,8 @@ import numpy as np
 from ustab import characterise, fit, post
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "model" / "ustab_model.sv", ROOT / "rtl" / "hit_counter.sv", ROOT / "model" / "ustab_model_tb.sv"]
+SOURCES = [ROOT / "model" / "biquad_model.sv", ROOT / "model" / "ustab_model.sv", ROOT / "rtl" / "hit_counter.sv",
+           ROOT / "model" / "ustab_model_tb.sv"]
 
 PERIOD_NS = post.PERIOD_S * 1e9
 FS_HZ = 1e9 / PERIOD_NS
@@ -69,9 +70,10 @@ class Stimulus:
                                                      self.tone_v, self.kick_start_ns, self.kick_stop_ns, self.kick_v))
 
 
-def load_records(path, channels):
-    """Lines 'channel clk time_ns v1 out hit detect' of the testbench, one at every clk edge.
-    Returns one dict of arrays a channel, with rising (bool), time_ns, v1, out, hit and detect."""
+def load_records(path, channels, signals=("v1", "out")):
+    """Lines 'channel clk time_ns v1 out hit detect' of the testbench, one at every clk edge, with the
+    signals named in place of v1 and out. Returns one dict of arrays a channel, with rising (bool),
+    time_ns, the signals, hit and detect."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"no record file {path}")
@@ -80,8 +82,8 @@ def load_records(path, channels):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 7:
-            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected 7")
+        if len(fields) != 5 + len(signals):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {5 + len(signals)}")
         try:
             values = [float(field) for field in fields]
         except ValueError:
@@ -90,7 +92,7 @@ def load_records(path, channels):
             raise ValueError(f"{path}:{number}: non-finite value")
         if not values[0].is_integer() or not 0 <= values[0] < channels:
             raise ValueError(f"{path}:{number}: channel {fields[0]} is not one of 0 to {channels - 1}")
-        if any(values[index] not in (0.0, 1.0) for index in (1, 5, 6)):
+        if any(values[index] not in (0.0, 1.0) for index in (1, 3 + len(signals), 4 + len(signals))):
             raise ValueError(f"{path}:{number}: clk, hit and detect must be 0 or 1")
         rows.append(values)
     if not rows:
@@ -103,19 +105,34 @@ def load_records(path, channels):
             raise ValueError(f"{path} holds no records of channel {channel}")
         if np.any(np.diff(own[:, 2]) <= 0):
             raise ValueError(f"{path}: the records of channel {channel} do not run forward in time")
-        result.append({"rising": own[:, 1] == 1, "time_ns": own[:, 2], "v1": own[:, 3], "out": own[:, 4],
-                       "hit": own[:, 5] == 1, "detect": own[:, 6] == 1})
+        record = {"rising": own[:, 1] == 1, "time_ns": own[:, 2]}
+        record.update({signal: own[:, 3 + index] for index, signal in enumerate(signals)})
+        record.update({"hit": own[:, 3 + len(signals)] == 1, "detect": own[:, 4 + len(signals)] == 1})
+        result.append(record)
     return result
 
 
-def run(folder, parameters, stimuli, cycles, name, record_from_ns=0.0, hits_needed=HITS_NEEDED):
-    """Compiles and runs the testbench with one model a stimulus; returns the records."""
+@dataclass(frozen=True)
+class Testbench:
+    top: str
+    sources: tuple
+    signals: tuple
+
+
+SINGLE = Testbench("ustab_model_tb", tuple(SOURCES), ("v1", "out"))
+
+
+def run(folder, parameters, stimuli, cycles, name, record_from_ns=0.0, hits_needed=HITS_NEEDED, testbench=SINGLE):
+    """Compiles and runs the testbench with one model a stimulus; returns the records. parameters is
+    the parameter file, or a dict of plusarg name -> file for a top with one file a section."""
     folder = Path(folder)
     (folder / f"{name}_stimulus.txt").write_text("".join(stimulus.row() + "\n" for stimulus in stimuli))
     program = folder / f"{name}.vvp"
-    steps = [["iverilog", "-g2012", "-o", str(program), f"-Pustab_model_tb.CHANNELS={len(stimuli)}",
-              *map(str, SOURCES)],
-             ["vvp", "-n", str(program), f"+parameters={parameters}", f"+stimulus={name}_stimulus.txt",
+    files = parameters if isinstance(parameters, dict) else {"parameters": parameters}
+    steps = [["iverilog", "-g2012", "-o", str(program), f"-P{testbench.top}.CHANNELS={len(stimuli)}",
+              *map(str, testbench.sources)],
+             ["vvp", "-n", str(program), *(f"+{key}={path}" for key, path in files.items()),
+              f"+stimulus={name}_stimulus.txt",
               f"+records={name}_records.txt", f"+cycles={cycles}", f"+hits_needed={hits_needed}",
               f"+threshold={THRESHOLD_V}", f"+record_from={record_from_ns}"]]
     for command in steps:
@@ -123,7 +140,7 @@ def run(folder, parameters, stimuli, cycles, name, record_from_ns=0.0, hits_need
         (folder / f"{name}.log").open("a").write(result.stdout + result.stderr)
         if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
             raise ModelError(f"{command[0]} stopped on the {name} run: {(result.stdout + result.stderr).strip()}")
-    return load_records(folder / f"{name}_records.txt", len(stimuli))
+    return load_records(folder / f"{name}_records.txt", len(stimuli), testbench.signals)
 
 
 def edges(record, rising):
