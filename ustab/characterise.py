@@ -347,24 +347,41 @@ def loop_deck(circuit, vdd, nodes, prefixes=("",), swing=True):
     return "\n".join(lines) + "\n"
 
 
-def swing_lines(vdd, amplifiers):
-    """DC sweeps of each amplifier (a section prefix and ota1 or ota2) in its ph1 case."""
+def swing_lines(vdd, amplifiers, lead=False):
+    """DC sweeps of each amplifier (a section prefix and ota1 or ota2) in its ph1 case, each side
+    from vcm outward, or from one step before it with lead."""
     lines = ["", "* swing, each amplifier in ph1 with its loop closed through the inductor"]
     # each side is swept from vcm outward, so that every point starts from its neighbour
     limit = round((vdd / 2 - SWEEP_MARGIN_V) / SWEEP_STEP_V) * SWEEP_STEP_V
     for amplifier in amplifiers:
         swept = f"{amplifier}_ph1"
         for side, sign in (("low", 1), ("high", -1)):
-            lines += [f"dc vinj_{swept} 0 {sign * limit:g} {sign * SWEEP_STEP_V:g}",
+            start = -sign * SWEEP_STEP_V if lead else 0
+            lines += [f"dc vinj_{swept} {start:g} {sign * limit:g} {sign * SWEEP_STEP_V:g}",
                       f"wrdata swing_{amplifier}_{side}.txt v(g_{swept}) v(o_{swept}) v(cm_{swept})"]
     return lines
 
 
 def swing_deck(circuit, vdd, nodes, amplifier):
-    """The swing sweeps of one amplifier in a circuit that holds its ph1 case alone."""
+    """The swing sweeps of one amplifier in a circuit that holds its ph1 case alone, each side led in
+    by one step (see swing_points)."""
     lines = list(circuit) + ["", "* the operating point of the loop cases"] + nodeset_lines(nodes)
     return "\n".join(lines + ["", ".control", "set wr_singlescale", "set wr_vecnames"]
-                     + swing_lines(vdd, [amplifier]) + [".endc", ".end"]) + "\n"
+                     + swing_lines(vdd, [amplifier], lead=True) + [".endc", ".end"]) + "\n"
+
+
+def swing_points(low, high):
+    """Points of the two sweeps of a swing deck, each a dict of arrays, for swing(): the lead-in point
+    of each and the high side's point at vcm, which the low side holds, are dropped.
+
+    A swing deck starts from the nodes of another mismatch draw, and at tt sample 1 the first point
+    of a sweep landed 0.7 uV off the input error that the sweep through the same point gives, against
+    0.57 uV a step at the amplifier's gain; both sweeps' points at vcm differ by some 10 nV, which two
+    points of one level would turn into a gain of -1."""
+    lengths = {len(values) for side in (low, high) for values in side.values()}
+    if len(lengths) != 1 or lengths.pop() < 4:
+        raise ValueError("each swing sweep needs at least four points of every vector")
+    return {name: np.concatenate([low[name][1:], high[name][2:]]) for name in low}
 
 
 def with_blocks(deck, header, netlist, blocks):
@@ -540,8 +557,9 @@ def run_ngspice(deck, folder, name):
     return output
 
 
-def section_parameters(folder, text, voltage_run, current_run, found, prefix=""):
-    """Parameters of one core, name -> value, from the runs of the cases with the section prefix."""
+def section_parameters(folder, text, voltage_run, current_run, found, prefix="", led=False):
+    """Parameters of one core, name -> value, from the runs of the cases with the section prefix;
+    led if its swing comes from a swing deck."""
     devices, wires, nets = wiring.read(text)
     drawn, wired, driven = wiring.values(devices, wires, nets, wiring.find_prefix(nets))
     apart = wiring.ratios(devices, wires, nets, wiring.find_prefix(nets))[2]
@@ -563,7 +581,9 @@ def section_parameters(folder, text, voltage_run, current_run, found, prefix="")
         names = [f"v(g_{swept})", f"v(o_{swept})", f"v(cm_{swept})"]
         sides = [measure.load_waveforms(Path(folder) / f"swing_{prefix}{amplifier}_{side}.txt", names)
                  for side in ("low", "high")]
-        low, high = swing(*(np.concatenate([side[name] for side in sides]) for name in names))
+        points = swing_points(*sides) if led else {name: np.concatenate([side[name] for side in sides])
+                                                   for name in names}
+        low, high = swing(*(points[name] for name in names))
         parameters[f"{amplifier}_swing_low"] = low
         parameters[f"{amplifier}_swing_high"] = high
     for case in CASES:
@@ -628,7 +648,8 @@ def characterise_cascade(folder, header, netlist):
                                    prefix + amplifier), folder, f"swing_{prefix}{amplifier}")
     found.update(figures(run_ngspice(trip_deck(header, netlist), folder, "trip")))
 
-    sections = [section_parameters(folder, text, voltage_run, current_run, found, prefix) for prefix in SECTIONS]
+    sections = [section_parameters(folder, text, voltage_run, current_run, found, prefix, led=True)
+                for prefix in SECTIONS]
     sections[1]["trip"] = single(found, "trip_mv") * 1e-3
     return sections
 
