@@ -279,8 +279,8 @@ def nodeset_lines(nodes):
 
 
 def spread(nodes, case, cases):
-    """Node voltages of one case's instance copied to the instances of other cases, as a start for
-    their operating point. Each top-level node is kept only where the circuit's lines name it."""
+    """Node voltages of one case's instance, and the top-level nodes named after the case, copied to
+    every case of cases, as a start for their operating point; other nodes are kept as they are."""
     result = {}
     for name, value in nodes.items():
         if case not in name:
