@@ -40,3 +40,39 @@ xcc first comp cap_cmim w=25u l=26u
 xrz comp out vss rsil w=0.5u l=1750u b=0
 
 .ends ota
+
+* OTA1, the first integrator
+.subckt ota1 inp inn out vbn vdd vss
+
+* devices as in ota but for the Miller capacitor
+
+* input pair
+xm1a x1 inn tail vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm1b mirror inn x1 vss sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xm2a x2 inp tail vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm2b first inp x2 vss sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+
+* mirror load
+xm3 mirror mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm4 first mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* second stage
+xm6 out first vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+
+* tail, two units of the bias reference
+xmta tail_x vbn vss vss sg13_lv_nmos w=4u l=4u ng=2
+xmtb tail vbn tail_x vss sg13_lv_nmos w=40u l=0.5u ng=2
+
+* second stage sink, four units as fingers, 2 uA
+xmsa sink_x vbn vss vss sg13_lv_nmos w=8u l=4u ng=4
+xmsb out vbn sink_x vss sg13_lv_nmos w=80u l=0.5u ng=4
+
+* miller compensation, half of ota's
+* 0.5 pF puts the gain-bandwidth at 3.0 to 5.5 MHz over the corners and crossings. OTA1 tracks vin
+* through the unswitched alpha6, and its lag raises the peak gain by about 1.4 dB for each percent of
+* 1/(wu T), so halving the lag halves the spread of the peak gain. Both loops of OTA1 keep at least
+* 79 degrees of margin in ota_loop.
+xcc first comp cap_cmim w=25u l=13u
+xrz comp out vss rsil w=0.5u l=1750u b=0
+
+.ends ota1

@@ -46,14 +46,16 @@ def draw(layout):
         return dbox(layout, box), layer
 
     # each amplifier sits with its inverting input right over its summing node
+    # OTA1 differs from ota only in a shorter Miller capacitor, and its pins lie where ota's do
+    ota1_cell, _ = ota.draw(layout, "ota1", ota.OTA1_MILLER_L)
     ota_cell, ota_pins = ota.draw(layout)
     inn, _ = pin_of(layout, ota_pins, "inn")
     base = edge + CHANNEL + 0.6
     placed = []
-    for summing in ("sum1", "sum2"):
+    for summing, cell in (("sum1", ota1_cell), ("sum2", ota_cell)):
         pin, _ = array_pin(summing)
         trans = pya.DTrans(pya.DVector(pin.center().x - inn.center().x, base))
-        top.insert(pya.DCellInstArray(ota_cell.cell_index(), trans))
+        top.insert(pya.DCellInstArray(cell.cell_index(), trans))
         placed.append(trans)
     first, second = placed
     reach = ota_cell.dbbox().transformed(first)

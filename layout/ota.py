@@ -25,6 +25,7 @@ SINK_CASCODE_L = 0.5
 SINK_NG = 4
 MILLER_W = 25.0
 MILLER_L = 26.0
+OTA1_MILLER_L = 13.0
 NULLING_W = 0.5
 NULLING_L = 1750.0
 NULLING_SEGMENTS = 35
@@ -199,7 +200,7 @@ def mos_width(ng, l):
     return ng * (l + 0.38) + 0.3
 
 
-def draw(layout, name="ota"):
+def draw(layout, name="ota", miller_l=MILLER_L):
     load_kit()
     cell = layout.create_cell(name)
     p = Painter(cell)
@@ -367,7 +368,7 @@ def draw(layout, name="ota"):
 
     # miller capacitor above the pmos band, top plate on first
     cap_y = rail_y + 3.0
-    p.pcell("cmim", {"w": um(MILLER_W), "l": um(MILLER_L)}, pya.DTrans(pya.DVector(1.0, cap_y)))
+    p.pcell("cmim", {"w": um(MILLER_W), "l": um(miller_l)}, pya.DTrans(pya.DVector(1.0, cap_y)))
     plate_right = 1.0 + MILLER_W + 0.6
     via_y = rail_y + 1.0
     p.wire("Metal3", first_x, 20.8, first_x, via_y)
@@ -389,14 +390,15 @@ def draw(layout, name="ota"):
     comp_y = 2.0 + length + 0.2 if NULLING_SEGMENTS % 2 == 1 else 2.0 - 0.2
     p.via(comp_x, comp_y, "Metal1", "Metal5")
     p.box("Metal5", plate_right - 0.6, comp_y - 0.3, comp_x + 0.2, comp_y + 0.3)
-    plate_middle = cap_y + MILLER_L / 2
+    plate_middle = cap_y + miller_l / 2
     p.box("Metal5", plate_right - 0.6, min(comp_y, plate_middle), plate_right, max(comp_y, plate_middle))
     out_end = left + 0.25
     p.via(out_end, 1.8, "Metal1", "Metal2")
     p.wire("Metal2", out_x, 1.8, out_end, 1.8)
     p.via(out_x, 1.8, "Metal2", "Metal3")
 
-    # vbn and inp to the top edge
+    # vbn and inp to the top edge, which stays where ota's is for any miller_l, so both
+    # amplifiers share one set of pin places
     top_edge = max(cap_y + MILLER_L + 1.0, comp_y + 1.0)
     p.wire("Metal3", vbn_x, unit_bar.center().y, vbn_x, top_edge)
     p.wire("Metal3", inp_x, 24.4, inp_x, top_edge)

@@ -43,13 +43,16 @@ DRIVEN_NAMES = ("alpha23_l_sum2", "alpha4_l_sum2", "alpha5_l_sum2")
 # e = -(dv1/dt) / wu that a gain A(s) = wu/s needs, with dv1/dt = -a6 dvin/dt. alpha1's right plate
 # leaves sum1 at the end of ph2 holding a1 (e - out) instead of -a1 out, so each cycle OTA1's charge
 # gains a1 a6 (dvin/dt) / wu. Summed over the cycles that is a1 a6 vin / (wu T): alpha6 acts smaller by
-# a1 / (wu T), about 1.4%, and the gain coefficient alpha4 - alpha3 alpha6, a twentieth of alpha4, rises
-# by a fifth. A kick whose edges sit inside ph1 has no slope at the end of ph2 and does not see it.
-# OTA1_LAG is 1 / (wu T), in clock periods, from OTA1's gain-bandwidth in its place in the core:
-# gbw_ota1_hz of ota_loop at tt (schematic OTA, 2.19 MHz; 2.45 MHz at ss_cold and 1.90 MHz at ff_hot).
+# a1 / (wu T), about 0.8%, and the gain coefficient alpha4 - alpha3 alpha6, a twentieth of alpha4, rises
+# by an eighth. A kick whose edges sit inside ph1 has no slope at the end of ph2 and does not see it.
+# OTA1_LAG is 1 / (wu T), in clock periods. OTA1's gain-bandwidth in its place in the core (gbw_ota1_hz
+# of ota_loop, schematic OTA1 with its 0.5 pF Miller capacitor) spans 3.03 MHz (ff, 1.32 V, 125 C, wcs)
+# to 5.46 MHz (ss, 1.08 V, -40 C, bcs) over the corners and crossings, with 4.13 MHz at tt. alpha4 is
+# set at the middle of the lag over that range, so the peak gain moves by as much either way.
 LAG_NAME = "ota1_lag"
-OTA1_GBW_HZ = 2.19e6
-OTA1_LAG = FS_HZ / (2 * math.pi * OTA1_GBW_HZ)
+OTA1_GBW_RANGE_HZ = (3.03e6, 5.46e6)
+OTA1_LAG = sum(FS_HZ / (2 * math.pi * gbw) for gbw in OTA1_GBW_RANGE_HZ) / 2
+OTA1_GBW_HZ = FS_HZ / (2 * math.pi * OTA1_LAG)
 
 
 @dataclass(frozen=True)
@@ -675,7 +678,8 @@ def report(q, ratio, gain_db, unit_ff, ks_db):
     values = {entry.name: entry.value_ff for entry in table}
     wired = response(wired_alphas(values, extracted_wiring(), OTA1_LAG))
     lines += ["", "delta and alpha4 are set against the wiring of the drawn array (ustab/wiring_table.py)",
-              f"and OTA1's lag of {OTA1_LAG:.5f} periods ({OTA1_GBW_HZ / 1e6:.2f} MHz gain-bandwidth)",
+              f"and OTA1's lag of {OTA1_LAG:.5f} periods ({OTA1_GBW_HZ / 1e6:.2f} MHz gain-bandwidth, the middle of "
+              f"{OTA1_GBW_RANGE_HZ[0] / 1e6:.2f} to {OTA1_GBW_RANGE_HZ[1] / 1e6:.2f} MHz)",
               f"  with both: Q {wired.q:.3f}, f0 {wired.f0_hz:.2f} Hz (fs/{FS_HZ / wired.f0_hz:.4f}), "
               f"peak {wired.peak_gain_db:+.3f} dB"]
     lines += ["", "realised network, drawn capacitors alone"]
