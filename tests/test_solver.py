@@ -257,18 +257,22 @@ def test_lag_of_ota1_known_cycle():
     assert solver.cycle(solver.design(), 0.0, 0.0, 0.0, slope=0.5) == (0.0, 0.0, 0.0)
 
 
+# the lag of OTA1 with 2.19 MHz of gain-bandwidth, a known case near the design's
+LAG = FS_HZ / (2 * math.pi * 2.19e6)
+
+
 def test_lag_of_ota1_raises_the_gain_and_leaves_the_poles():
     base = solver.response(solver.design())
-    lagged = solver.response(dict(solver.design(), ota1_lag=solver.OTA1_LAG))
+    lagged = solver.response(dict(solver.design(), ota1_lag=LAG))
     assert lagged.q == pytest.approx(base.q, rel=1e-9)
     assert lagged.f0_hz == pytest.approx(base.f0_hz, rel=1e-9)
     # alpha6 acts smaller by about a1 lag, which raises the gain coefficient alpha4 - alpha3 alpha6
     smaller = dict(solver.design())
-    smaller["alpha6"] *= 1 - smaller["alpha1"] * solver.OTA1_LAG
+    smaller["alpha6"] *= 1 - smaller["alpha1"] * LAG
     assert lagged.peak_gain_db == pytest.approx(solver.response(smaller).peak_gain_db, abs=0.15)
     assert 1.2 < lagged.peak_gain_db < 2.5
     # twice the lag, about twice the rise of the gain coefficient
-    doubled = solver.response(dict(solver.design(), ota1_lag=2 * solver.OTA1_LAG))
+    doubled = solver.response(dict(solver.design(), ota1_lag=2 * LAG))
     rise = [10 ** (response.peak_gain_db / 20) - 1 for response in (lagged, doubled)]
     assert rise[1] / rise[0] == pytest.approx(2, rel=0.1)
     with pytest.raises(ValueError, match="lag"):
@@ -277,7 +281,7 @@ def test_lag_of_ota1_raises_the_gain_and_leaves_the_poles():
 
 def test_lag_frequency_response_against_the_cycle():
     # the steady peak of the cycle driven by a tone and its slope, against H(z) with B + j omega S
-    alphas = dict(solver.design(), ota1_lag=solver.OTA1_LAG)
+    alphas = dict(solver.design(), ota1_lag=LAG)
     response = solver.response(alphas)
     omega = 2 * math.pi * response.peak_hz / FS_HZ
     n = np.arange(4000)
@@ -325,3 +329,30 @@ def test_frequency_response_against_the_closed_form_and_the_cycle():
     basis = np.column_stack([np.cos(omega * n[-400:]), np.sin(omega * n[-400:])])
     (a, b), *_ = np.linalg.lstsq(basis, np.array(outs[-400:]), rcond=None)
     assert solver.frequency_response(alphas, FS_HZ / 40) == pytest.approx(a - 1j * b, rel=1e-6)
+
+
+def test_wiring_table_applies_to_its_own_design_point_only():
+    from ustab import wiring_table
+    assert (wiring_table.DESIGN_Q, wiring_table.DESIGN_RATIO, wiring_table.DESIGN_GAIN_DB) == (50.0, 20.0, 0.0)
+    assert solver.extracted_wiring(solver.design(), 33.0) == (wiring_table.WIRING_FF, wiring_table.DRIVEN_FF)
+    for other, unit in (((30.0, 40.0, 0.0), 33.0), ((50.0, 21.0, 0.0), 33.0), ((50.0, 20.0, 3.0), 33.0),
+                        ((50.0, 20.0, 0.0), 40.0)):
+        with pytest.raises(solver.WiringMismatch, match="belongs to the array of Q 50, fs/f0 20"):
+            solver.capacitor_table(unit, solver.design(*other))
+
+
+def test_cli_at_another_design_point_leaves_the_wiring_out():
+    result = run_solver("--q", "30", "--ratio", "40")
+    assert result.returncode == 0, result.stderr
+    assert "not to Q 30, fs/f0 40" in result.stdout
+    assert "with both" not in result.stdout
+    realised = result.stdout.split("drawn capacitors alone")[1].splitlines()[1]
+    assert "fs/39.99" in realised or "fs/40.00" in realised
+    assert "with both: Q 50.0" in run_solver().stdout
+
+
+def test_wiring_table_without_a_design_point_fails(monkeypatch):
+    from ustab import wiring_table
+    monkeypatch.delattr(wiring_table, "DESIGN_RATIO")
+    with pytest.raises(solver.WiringMismatch, match="DESIGN_RATIO"):
+        solver.capacitor_table(33.0)

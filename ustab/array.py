@@ -100,7 +100,7 @@ def netlist(table):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ustab.array", description=__doc__.splitlines()[0])
-    parser.add_argument("--unit-ff", type=float, default=33.0)
+    parser.add_argument("--unit-ff", type=float, default=solver.UNIT_FF)
     args = parser.parse_args(argv)
     sys.stdout.write(netlist(solver.capacitor_table(unit_ff=args.unit_ff)))
 

@@ -21,6 +21,11 @@ import numpy as np
 FS_HZ = 200e3
 UNIT_FF = 33.0
 
+# the design point of the drawn array (make array), which its wiring table belongs to
+DESIGN_Q = 50.0
+DESIGN_RATIO = 20.0
+DESIGN_GAIN_DB = 0.0
+
 # cap_cmim in the PDK (cmim_core model, PCell limits)
 AREA_FF_PER_UM2 = 1.5
 PERIMETER_FF_PER_UM = 0.04
@@ -387,7 +392,7 @@ def structure_3(coefficients, sensitivity=SENSITIVITY_TARGET, alpha6=None):
     return alphas, groups
 
 
-def design(q=50.0, ratio=20.0, gain_db=0.0, sensitivity=SENSITIVITY_TARGET, alpha6=None):
+def design(q=DESIGN_Q, ratio=DESIGN_RATIO, gain_db=DESIGN_GAIN_DB, sensitivity=SENSITIVITY_TARGET, alpha6=None):
     """Structure 3 ratios and the characteristic coefficients they realise."""
     coefficients = pole_placement(q, ratio, gain_db)
     alphas, groups = structure_3(coefficients, sensitivity, alpha6)
@@ -498,9 +503,31 @@ def wired_alphas(values_ff, wiring, lag=0.0):
     return result
 
 
-def extracted_wiring():
-    """The wiring table of the drawn array, from its last extraction (ustab/wiring_table.py)."""
+class WiringMismatch(ValueError):
+    pass
+
+
+def extracted_wiring(alphas=None, unit_ff=UNIT_FF):
+    """The wiring table of the drawn array, from its last extraction (ustab/wiring_table.py).
+
+    The table belongs to the array of one design point (Q, fs/f0, peak gain and unit), which it
+    carries. Given the ratios and unit of a design, WiringMismatch is raised unless they are that
+    design point's.
+    """
     from ustab import wiring_table
+    if alphas is not None:
+        names = {"q": "DESIGN_Q", "ratio": "DESIGN_RATIO", "gain_db": "DESIGN_GAIN_DB", "unit_ff": "DESIGN_UNIT_FF"}
+        missing = [name for name in names.values() if not hasattr(wiring_table, name)]
+        if missing:
+            raise WiringMismatch(f"the wiring table carries no design point ({', '.join(missing)} missing)")
+        table = {key: float(getattr(wiring_table, name)) for key, name in names.items()}
+        nominal = response({name: alphas[name] for name in ALPHA_NAMES})
+        asked = {"q": nominal.q, "ratio": FS_HZ / nominal.f0_hz, "gain_db": nominal.peak_gain_db, "unit_ff": unit_ff}
+        if any(abs(asked[key] - table[key]) > 1e-6 * max(1.0, abs(table[key])) for key in table):
+            raise WiringMismatch(
+                f"the wiring table belongs to the array of Q {table['q']:g}, fs/f0 {table['ratio']:g}, "
+                f"{table['gain_db']:+.2f} dB and {table['unit_ff']:g} fF units, not to Q {asked['q']:.4g}, "
+                f"fs/f0 {asked['ratio']:.4g}, {asked['gain_db']:+.2f} dB and {asked['unit_ff']:g} fF units")
     return wiring_table.WIRING_FF, wiring_table.DRIVEN_FF
 
 
@@ -550,8 +577,9 @@ def capacitor_table(unit_ff=UNIT_FF, alphas=None, smallest_units=None, wiring="e
     sets the damping, and the larger delta also takes from the gain coefficient alpha4 - alpha3 alpha6.
     alpha4 is set with OTA1's lag in the network (lag, OTA1_LAG by default), which makes alpha6 act
     smaller on a moving vin and raises the gain coefficient; the lag leaves the poles where they are.
-    wiring = "extracted" takes the table of the last extraction (extracted_wiring); None draws the
-    design's ratios alone, with neither the wiring nor the lag, and then a lag raises ValueError.
+    wiring = "extracted" takes the table of the last extraction (extracted_wiring), and raises
+    WiringMismatch for any design point but the drawn array's; None draws the design's ratios alone,
+    with neither the wiring nor the lag, and then a lag raises ValueError.
     """
     if not (isinstance(unit_ff, (int, float)) and math.isfinite(unit_ff) and unit_ff > 0):
         raise ValueError(f"unit capacitance must be a positive number of fF, got {unit_ff}")
@@ -582,7 +610,7 @@ def capacitor_table(unit_ff=UNIT_FF, alphas=None, smallest_units=None, wiring="e
     if targets["delta"] <= 0:
         raise ValueError("alpha2 does not exceed alpha5")
     if wiring == "extracted":
-        wiring = extracted_wiring()
+        wiring = extracted_wiring(alphas, unit_ff)
     if wiring:
         drawn = {name: units * unit_value + (cap_cmim_ff(*trim) if trim else 0.0)
                  for name, (units, trim) in shapes.items() if name != "delta"}
@@ -662,7 +690,14 @@ def report(q, ratio, gain_db, unit_ff, ks_db):
               f"(Table 2) and {chosen['max_sq']:.2f} (exact), C_T {chosen['total_capacitance']:.2f} units",
               f"  Q {nominal.q:.3f}, f0 fs/{FS_HZ / nominal.f0_hz:.4f}, peak {nominal.peak_gain_db:+.3f} dB"]
 
-    table = capacitor_table(unit_ff, chosen)
+    try:
+        table = capacitor_table(unit_ff, chosen)
+        wired = True
+    except WiringMismatch as mismatch:
+        table = capacitor_table(unit_ff, chosen, wiring=None)
+        wired = False
+        lines += ["", str(mismatch),
+                  "so the capacitors below are the design's ratios alone, without that wiring or OTA1's lag"]
     unit = table[0]
     lines += ["", f"cap_cmim sizes, unit {unit.unit_w_um:.3f} x {unit.unit_l_um:.3f} um "
               f"({cap_cmim_ff(unit.unit_w_um, unit.unit_l_um):.3f} fF), PLUS on the summing side",
@@ -675,13 +710,14 @@ def report(q, ratio, gain_db, unit_ff, ks_db):
     total = sum(entry.value_ff for entry in table)
     lines.append(f"  total {total:.1f} fF")
 
-    values = {entry.name: entry.value_ff for entry in table}
-    wired = response(wired_alphas(values, extracted_wiring(), OTA1_LAG))
-    lines += ["", "delta and alpha4 are set against the wiring of the drawn array (ustab/wiring_table.py)",
-              f"and OTA1's lag of {OTA1_LAG:.5f} periods ({OTA1_GBW_HZ / 1e6:.2f} MHz gain-bandwidth, the middle of "
-              f"{OTA1_GBW_RANGE_HZ[0] / 1e6:.2f} to {OTA1_GBW_RANGE_HZ[1] / 1e6:.2f} MHz)",
-              f"  with both: Q {wired.q:.3f}, f0 {wired.f0_hz:.2f} Hz (fs/{FS_HZ / wired.f0_hz:.4f}), "
-              f"peak {wired.peak_gain_db:+.3f} dB"]
+    if wired:
+        values = {entry.name: entry.value_ff for entry in table}
+        network = response(wired_alphas(values, extracted_wiring(), OTA1_LAG))
+        lines += ["", "delta and alpha4 are set against the wiring of the drawn array (ustab/wiring_table.py)",
+                  f"and OTA1's lag of {OTA1_LAG:.5f} periods ({OTA1_GBW_HZ / 1e6:.2f} MHz gain-bandwidth, the middle of "
+                  f"{OTA1_GBW_RANGE_HZ[0] / 1e6:.2f} to {OTA1_GBW_RANGE_HZ[1] / 1e6:.2f} MHz)",
+                  f"  with both: Q {network.q:.3f}, f0 {network.f0_hz:.2f} Hz (fs/{FS_HZ / network.f0_hz:.4f}), "
+                  f"peak {network.peak_gain_db:+.3f} dB"]
     lines += ["", "realised network, drawn capacitors alone"]
     for label, area in (("typical", AREA_FF_PER_UM2), ("area -10%", 0.9 * AREA_FF_PER_UM2),
                         ("area +10%", 1.1 * AREA_FF_PER_UM2)):
@@ -699,9 +735,9 @@ class _Parser(argparse.ArgumentParser):
 
 def main(argv=None):
     parser = _Parser(prog="python3 -m ustab.solver", description=__doc__.splitlines()[0])
-    parser.add_argument("--q", type=float, default=50.0)
-    parser.add_argument("--ratio", type=float, default=20.0, help="fs/f0")
-    parser.add_argument("--gain-db", type=float, default=0.0)
+    parser.add_argument("--q", type=float, default=DESIGN_Q)
+    parser.add_argument("--ratio", type=float, default=DESIGN_RATIO, help="fs/f0")
+    parser.add_argument("--gain-db", type=float, default=DESIGN_GAIN_DB)
     parser.add_argument("--unit-ff", type=float, default=UNIT_FF)
     parser.add_argument("--ks-db", type=float, default=10.0, help="peak gain for the Table 1 minimum ratios")
     args = parser.parse_args(argv)
