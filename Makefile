@@ -5,9 +5,17 @@ LOGIC_DIR ?= build/logic
 
 .PHONY: run test pytest signoff array layout extract wiring crossings logic logic_bench logic_reset flow gain-run noise plots
 
-run:
+# the chain prints nothing until it ends, so its elapsed time is printed once a minute
+run: extract
 	$(PYTHON) -m ustab.solver
-	signoff sim $(CONFIG) chain --corner tt
+	@echo "chain bench at tt on the extracted core, about 13 minutes; run folder build/run"
+	@signoff sim $(CONFIG) chain --corner tt -j 1 --out build/run & pid=$$!; \
+	start=$$(date +%s); next=$$((start + 60)); \
+	while kill -0 $$pid 2>/dev/null; do \
+		sleep 1; now=$$(date +%s); \
+		if [ $$now -ge $$next ]; then echo "chain at tt: $$(( (now - start) / 60 )) min"; next=$$((next + 60)); fi; \
+	done; \
+	wait $$pid
 
 test: pytest signoff
 

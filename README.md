@@ -31,8 +31,9 @@ whole-circuit benches simulate.
 Figures from one `bash .ci/run` in a clean clone at f4c805e (8 cores, empty HOME), which ended in
 SIGNOFF PASS for signoff/biquad.toml and signoff/ustab.toml in 23 minutes and 131 CPU-minutes; the
 runs at c6a993b, 6e56b08 and fbf99fe printed the same figures. The whole-circuit benches (ringdown, chain, reject),
-offset, model and agreement simulate the extracted core (the reduced Magic netlist, capacitance only, in each run folder's cells.spice, although signoff prints those rows "on the
-schematic", see signoff/pending) with the bias, phase generator and comparator from their schematics;
+offset, model and agreement simulate the extracted core (the reduced Magic netlist, capacitance only)
+with the bias, phase generator and comparator from their schematics, until those blocks are drawn.
+signoff prints these rows "on the schematic" and names the blocks each run takes from its schematic.
 ota_loop, comparator and trip simulate schematics. ss_cold is ss, 1.08 V, -40 C with wcs passives,
 ff_hot is ff, 1.32 V, 125 C with bcs passives. Mismatch is 30 fixed-seed samples at tt. The datasheet
 (doc/datasheet.md) holds the pins, the curves and the noise estimate.

@@ -96,9 +96,9 @@ both configurations); the whole runs at 6e56b08, fbf99fe and f4c805e printed the
 | hit counter bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | | | | logic, logic_reset, RTL |
 | hit counter flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 747.4 ns, 0.112 ns | | | | flow, routed layout at the slow and fast Liberty corners |
 
-The power row is stated at tt only. signoff labels the rows of the whole-circuit, offset, model and
-agreement benches "on the schematic", although their netlists hold the reduced extracted core; the
-sources above are read from the run folders.
+The power row is stated at tt only. The whole-circuit, offset, model and agreement rows simulate the
+extracted core with the bias, phase generator and comparator from their schematics, until those
+blocks are drawn, so signoff prints them "on the schematic" and names those blocks in its note.
 
 ## Curves
 
