@@ -23,7 +23,7 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 signoff: extract
-	status=0; for config in signoff/biquad.toml $(CONFIG); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in signoff/biquad.toml $(CONFIG) signoff/crossing.toml; do signoff run $$config || status=1; done; exit $$status
 
 layout:
 	$(PYTHON_EXE) layout/biquad.py

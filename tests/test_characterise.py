@@ -77,6 +77,15 @@ def test_operating_point_deck_starts_each_latch_with_hit_low():
     assert "print all > operating_point.txt" in deck
 
 
+def test_operating_point_deck_starts_the_precharged_nodes_at_vdd():
+    deck = characterise.operating_point_deck(["title", "vdd vdd 0 1.08"], 1.08)
+    nodeset = next(line for line in deck.splitlines() if line.startswith(".nodeset")).split()
+    for case in ("ota1_ph1", "ota1_ph2", "ota2_ph1", "ota2_ph2"):
+        for node in ("outn", "outp", "left", "right", "tail"):
+            assert f"v(x{case}.xcomparator.{node})=1.08" in nodeset
+        assert f"v(x{case}.xcomparator.held)=0" in nodeset
+
+
 def test_node_voltages_keep_circuit_nodes_only(tmp_path):
     path = tmp_path / "operating_point.txt"
     path.write_text("cm_ota1_ph1 = 5.3999991983e-01\nl.xota1_ph1.ldc1#branch = 7.9e-12\n"

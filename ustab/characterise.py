@@ -186,10 +186,12 @@ def operating_point_deck(circuit, vdd):
 
     With the clock low, the comparator's output latch has both inputs low, and its operating point
     lands on the latch's metastable point, where the four copies found none at ss_cold. Each latch
-    is therefore started in the state of hit low.
+    is therefore started in the state of hit low. The precharged nodes start at vdd, because with an
+    input pair of unequal widths gmin and source stepping found no operating point at ss_cold.
     """
-    latches = " ".join(f"v(x{case}.xcomparator.{node})={level:g}" for case in CASES
-                       for node, level in (("held", 0), ("heldb", vdd), ("spare", vdd)))
+    levels = (("held", 0), ("heldb", vdd), ("spare", vdd), ("outn", vdd), ("outp", vdd), ("left", vdd),
+              ("right", vdd), ("tail", vdd))
+    latches = " ".join(f"v(x{case}.xcomparator.{node})={level:g}" for case in CASES for node, level in levels)
     return "\n".join(circuit + ["", f".nodeset {latches}", ".control", "op", "set width=1000",
                                 "print all > operating_point.txt", ".endc", ".end"]) + "\n"
 
