@@ -222,21 +222,23 @@ Every OTA stays above 55 degrees, and the nominal offsets stay under 0.02 mV. Th
 against slow transistors give the lowest margin, because the shorter nulling resistor moves the zero
 toward the right half-plane.
 
-After the bias change and with the drawn core extracted, `make crossings` ran every bench of the
-crossings configuration (ota_loop, comparator, trip and offset on their schematics or the extracted
-core as in signoff/ustab.toml, and the chain, the shortest whole-core run, on the extracted core):
+With the drawn core extracted and OTA1 on its own 0.5 pF Miller capacitor (section Peak gain at the
+crossings), `make crossings` ran every bench of the crossings configuration at b2d6ba2: ota_loop,
+comparator and trip on their schematics, offset and the chain, the shortest whole-core run, on the
+extracted core. The four crossings ran three at once from a clean clone, one ngspice thread each, in
+804, 698, 797 and 786 CPU-seconds (rows in the table's order, /usr/bin/time, user).
 
-| Crossing | ota_loop worst | resolve | trip | gap | early lead | phc after ph2e | first hit | power | gain_db |
-|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.32 V, -40 C, wcs | 73.4 deg | 36.7 to 37.3 ns | 0.77 mV | 38.5 ns | 12.8 to 13.2 ns | 1.14 ns | 104 | 8.41 uW | +1.94 dB |
-| ff, 1.08 V, 125 C, bcs | 67.2 deg | 52.3 to 54.8 ns | 0.13 mV | 58.1 ns | 27.3 to 27.6 ns | 1.43 ns | 85 | 8.03 uW | +2.38 dB |
-| ss, 1.08 V, -40 C, bcs | 64.2 deg | 46.6 to 47.3 ns | -0.07 mV | 59.3 ns | 15.0 to 15.3 ns | 1.72 ns | 105 | 6.72 uW | +1.72 dB |
-| ff, 1.32 V, 125 C, wcs | 74.7 deg | 46.9 to 48.6 ns | 0.77 mV | 45.3 ns | 24.5 to 24.8 ns | 1.12 ns | 85 | 10.80 uW | +2.66 dB |
+| Crossing | ota_loop worst | OTA1 gain-bandwidth | resolve | trip | gap | early lead | phc after ph2e | first hit | power | gain_db |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.32 V, -40 C, wcs | 71.9 deg | 4.75 MHz | 36.7 to 37.3 ns | 0.75 mV | 38.5 ns | 12.8 to 13.2 ns | 1.14 ns | 125 | 8.41 uW | +0.05 dB |
+| ff, 1.08 V, 125 C, bcs | 67.2 deg | 3.51 MHz | 52.3 to 54.8 ns | 0.13 mV | 58.1 ns | 27.3 to 27.6 ns | 1.43 ns | 125 | 8.03 uW | +0.27 dB |
+| ss, 1.08 V, -40 C, bcs | 64.3 deg | 5.46 MHz | 46.6 to 47.3 ns | -0.09 mV | 59.3 ns | 15.0 to 15.3 ns | 1.72 ns | 125 | 6.72 uW | -0.06 dB |
+| ff, 1.32 V, 125 C, wcs | 74.7 deg | 3.03 MHz | 46.9 to 48.6 ns | 0.75 mV | 45.3 ns | 24.5 to 24.8 ns | 1.12 ns | 125 | 10.79 uW | +0.26 dB |
 
-Every figure lies inside its row's limits except gain_db, which misses its +-1 dB at every crossing as it
-does at the three corners (signoff/pending). The fast transistors detect at cycle 85, earlier than the
-104 of the three corners, with the highest gain_db. No block stopped working, so no crossing became a
-row of its own.
+Every figure lies inside its row's limits. The worst loop at each crossing is OTA2's with the extra
+load, as before the change. The first hit falls at cycle 125 at every crossing, as at the three
+corners. The peak gain's two ends of OTA1's gain-bandwidth are kept as a row on the model in
+signoff/crossing.toml.
 
 ## Bench CPU time against the plan's budget
 
@@ -959,3 +961,65 @@ over 2400 cycles each (model bench, whole run at c6a993b):
 | first hit, detect with hits_needed 4 | 124, 147 cycles | 125, 147 cycles | 124, 147 cycles |
 
 v1 stays within OTA1's swing at every corner with the 100 mV tone.
+
+## Peak gain at the crossings
+
+`make crossings` on the design with alpha4 set against OTA1's lag at tt read gain_db +1.23 dB at ff,
+1.32 V, 125 C with the slow passives, past the +-1 dB of peak_gain, with the first hit at cycle 105,
+and +0.21, +0.90 and -0.07 dB at the other three crossings. ota_loop on the schematic at 1b673f5 read
+OTA1's gain-bandwidth (gbw_ota1_hz) as 2.19, 2.45 and 1.90 MHz at tt, ss_cold and ff_hot, and 2.50,
+1.88, 2.94 and 1.59 MHz at the crossings (ss_cold_high, ff_hot_low, ss_cold_fastpassives,
+ff_hot_slowpassives; 8 to 33 CPU-seconds a run). The input pair runs in weak inversion, so gm1 falls
+as 1/T, and the Miller capacitor is a MIM, so the slow MIM at 125 C gives the lowest gain-bandwidth.
+Against the lag 1/(wu T), the seven chain figures lie within 0.1 dB of one line of about 1.4 dB for
+each percent of lag, about 0.45 dB above the equations at the lag they were set for. The lag spanned
+1.08% to 2.00% of a period, and with it the peak gain spanned 1.3 dB. No single design point of the
+lag could hold both the build-up and the steady tone within +-1 dB at both ends: by that line,
+centring the build-up would have left the steady tone's peak near -1.1 dB at ss_cold_fastpassives.
+
+Fix. OTA1 takes its own cell, ota1, with half of ota's Miller capacitor (25 um x 13 um, 0.5 pF), and
+OTA2 keeps ota. In ota_loop at b2d6ba2 OTA1's gain-bandwidth reads 4.13 MHz at tt and spans 3.03 MHz
+(ff_hot_slowpassives) to 5.46 MHz (ss_cold_fastpassives) over the corners and crossings, so the lag
+and its spread halve. OTA1's four loops keep at least 79.3 deg, and the worst loop of the bench is
+still OTA2's with the extra load. The layout draws ota1 from the same script with the shorter
+capacitor and its pins where ota's are. The solver now sets alpha4 at the middle of OTA1's lag over
+that range (OTA1_GBW_RANGE_HZ, 3.90 MHz), which moved alpha4's trim from 1.665 x 1.66 um to
+1.75 x 1.75 um. A second `make wiring` moved no trim, wired_q reads 50.028, and `signoff run
+signoff/biquad.toml` passed drc, lvs, pex and its rows (18 CPU-seconds with the faults). The chain's
+reference network carries the same design lag, so gain_db measures the build-up against a network of
+exactly 0 dB peak gain.
+
+The chain on the extracted core (signoff sim at b2d6ba2, one thread a run) now reads gain_db +0.18,
++0.01 and -0.00 dB at tt, ss_cold and ff_hot (696, 631 and 637 CPU-seconds) and +0.05, +0.27, -0.06 and
++0.26 dB at the four crossings (section Crossings of the ranges), all between -0.06 and +0.27 dB. The first hit comes at cycle 125 at every corner and
+crossing, and the power at tt stays at 7.75 uW. This was the first attempt, and it was kept.
+
+## Operating point of the characterisation with an unequal comparator pair
+
+The second circuit fault was first drawn as the inp device of the comparator's pair at 8 um, half of
+inn's. The model bench (signoff sim, --samples 0, scratch copy at b2d6ba2) read a trip point of 33 and
+39 mV and first hits at cycles 325 and 365 at tt and ff_hot, but at ss_cold the characterisation
+stopped: gmin and source stepping found no operating point for the four loop cases, with a singular
+matrix at OTA2's tail in one of them. The same failure came with inn at 32 um, while the design as
+drawn converged. The comparator is held in precharge in those cases, so its outputs, its pair's
+drains and its tail lie at vdd. Fix: the operating point deck sets those nodes to vdd beside the
+latch's hit-low state. With that nodeset, inn at 32 um read a trip point of 24.3 mV and a first hit at
+cycle 265 at ss_cold (26.9 mV and 285 at tt, 31.9 mV and 305 at ff_hot), and that slip is the kept
+fault, comparator_pair_width, against the new row model_first_hit_corners. inp at 8 um still found no
+operating point at ss_cold with the nodeset, and was dropped.
+
+## Wiring table at another design point
+
+The solver applied the drawn array's wiring table to any design point: `python3 -m ustab.solver --q 30
+--ratio 40` printed "with both: Q 29.995, f0 fs/39.3017", 1.8% off its own f0, because the table
+belongs to the fs/20 array. ustab/wiring_table.py now carries the design point of the array it was
+extracted from (Q, fs/f0, peak gain and unit, written by `make wiring`), and solver.capacitor_table
+raises WiringMismatch for any other. The solver's report then prints the mismatch and the capacitors
+of the design's ratios alone, with neither the wiring nor OTA1's lag.
+
+## Main job on a fresh clone
+
+`make run` called the chain without building build/extracted/biquad_reduced.spice, so in a fresh clone
+every row read "not measured" and make exited 1 after 3 s. It now depends on `make extract` (layout,
+extraction and reduction), and prints the elapsed minutes once a minute while the chain runs, since
+signoff prints nothing until the bench ends.
