@@ -152,3 +152,60 @@ ratios and the waveforms of one clean run. The table keeps the cases taken up by
      - The bias cell lost the rsil link between iref and vbn and gained a 1 pF bypass; chain and reject
        run at ngspice's own truncation bound.
      - ringdown, chain and reject at every corner in the whole run.
+
+Review of the signed-off design
+===============================
+
+The design as signed off was reviewed by reading its netlists, configurations, pending list and
+documents, by one clean-clone CI run, by fits of its waveforms, and by running the crossings and the
+main job again from a fresh clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R15: the two 'tool:' rows of signoff/pending said that signoff mislabelled the whole-circuit and
+       model rows. signoff's notes name exactly the blocks that each run takes from its schematic (bias,
+       phase generator and comparator), and the runs do simulate those from their schematics.
+     - minor
+     - Both rows removed. The README and the datasheet say that the whole-circuit rows simulate the
+       extracted core with the bias, phase generator and comparator from their schematics, until those
+       are drawn.
+     - signoff/pending holds no 'tool:' row.
+   * - R16: ``make run`` failed in 3 s on a fresh clone, because it called the chain without building
+       the reduced extracted core, and then printed nothing for 13 minutes.
+     - serious
+     - ``make run`` depends on ``make extract`` and prints the elapsed minutes once a minute while the
+       chain runs.
+     - ``make run`` from a fresh clone with an empty HOME.
+   * - R17: only one fault was planted in a circuit; array_shield_track patches the layout.
+     - serious
+     - comparator_pair_width draws the inn device of the comparator's pair at twice its partner's width.
+       The model takes the trip point from the comparator's schematic, and its first hit comes after
+       cycle 265 to 305. The characterisation's operating point sets the precharged comparator nodes to
+       vdd, since with that slip it found none at ss_cold.
+     - ``model_first_hit_corners`` (model, at each corner) in ``signoff run``'s faults.
+   * - R18: the tone build-up read +1.23 dB against its equations at ff, 1.32 V, 125 C with slow
+       passives, past ±1 dB, because OTA1's gain-bandwidth, which sets how much smaller alpha6 acts on a
+       moving input, fell to 1.59 MHz there against the 2.19 MHz that alpha4 was set for.
+     - serious
+     - OTA1 on its own cell with half the Miller capacitor (0.5 pF), which halves the lag and its
+       spread, and alpha4 set at the middle of OTA1's lag over the corners and crossings (3.03 to 5.46
+       MHz). The chain reads -0.06 to +0.27 dB over the three corners and four crossings.
+     - ``peak_gain`` at every corner; ``crossing_peak_gain`` of signoff/crossing.toml (model, at the two
+       crossings that bound OTA1's gain-bandwidth); ``make crossings``, recorded.
+   * - R19: the crossings table and the model section of the design notes gave figures from before the
+       peak-gain repair.
+     - minor
+     - Both replaced with the runs after the R18 change, each naming its run.
+     - reading the design notes against the run folders.
+   * - R20: the solver applied the drawn array's wiring table to any design point, so Q 30 at fs/40
+       printed an f0 1.8% off its own.
+     - minor
+     - ustab/wiring_table.py carries the design point of its array, and the solver leaves the wiring
+       out, with a message, for any other.
+     - tests/test_solver.py at Q 30, fs/40 and three other design points.

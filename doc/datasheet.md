@@ -137,8 +137,10 @@ the sum errs high.
 
 - The comparator's reset kicks out at the start of each ph1 and its decision kicks it during ph2. A
   user of the out pin sees these steps, which settle before the end of each phase.
-- The peak gain depends on OTA1's gain-bandwidth (1.90 to 2.45 MHz over the corners in ota_loop on the
-  schematic), which sets how much smaller alpha6 acts on a moving input. It is corrected at tt only.
+- The peak gain depends on OTA1's gain-bandwidth (3.03 to 5.46 MHz over the corners and the crossings
+  of the ranges in ota_loop on the schematic), which sets how much smaller alpha6 acts on a moving
+  input. alpha4 is set at the middle of that lag, and the tone build-up reads -0.06 to +0.27 dB
+  against 0 dB over the three corners and four crossings (chain, extracted core, at b2d6ba2).
 - The clear leaves a small ring at release (0.56 to 0.88 mV at out over the corners, release_ring_mv
   of the ringdown bench on the extracted core in the whole run at fbf99fe), which decays at the poles' time constant.
 - The model and the noise figure are estimates. The model leaves out the comparator's kick on out and

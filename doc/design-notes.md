@@ -380,9 +380,13 @@ signoff sim, extracted core, model:
 
 The ring-down bench on the extracted core reads Q = 49.54 at tt on this commit's layout, and read 48.53
 at ss_cold and 50.83 at ff_hot on the layout before alpha4 was set against OTA1's lag (build/v3 and
-build/v2), so the model follows the corners to within 0.5%. The chain on transistors reads gain_db of +1.9 to +2.2 dB against the same difference
-equations that the model reproduces (open in signoff/pending), and its first hit comes some 20 cycles
-earlier than the model's.
+build/v2), so the model follows the corners to within 0.5%. With OTA1 on its 0.5 pF Miller capacitor (b2d6ba2 and
+after), the chain on transistors reads gain_db of +0.18, +0.01 and -0.00 dB at tt, ss_cold and ff_hot
+against the same difference equations that the model reproduces, and its first hit comes at cycle 125
+at each corner (signoff sim, chain, extracted core). The model bench at 83de1ee, with the
+precharge nodeset (signoff sim, --samples 0, extracted core), reads q of 49.55, 48.67 and 50.36, a
+steady peak gain of -0.08, -0.37 and +0.28 dB, and its first hit at cycle 125 at each corner, so the
+two first hits now agree.
 
 The planted fault array_shield_track (tests/faults) draws the array's vss shield track one place too low,
 so alpha5's driven plate runs beside the summing-side tracks of alpha1 and alpha23. LVS still matches,
@@ -994,6 +998,13 @@ The chain on the extracted core (signoff sim at b2d6ba2, one thread a run) now r
 +0.26 dB at the four crossings (section Crossings of the ranges), all between -0.06 and +0.27 dB. The first hit comes at cycle 125 at every corner and
 crossing, and the power at tt stays at 7.75 uW. This was the first attempt, and it was kept.
 
+The chain at a crossing costs 11 to 13 CPU-minutes, so the crossings stay a make target, and the two
+ends of OTA1's gain-bandwidth are kept as a row on the model. signoff/crossing.toml runs the model bench
+at ff_hot_slowpassives and ss_cold_fastpassives with the row crossing_peak_gain (steady peak gain
+within +-1 dB), and `make test` runs it whole with the other configurations. At 83de1ee it ended in
+SIGNOFF PASS with +0.16 dB (OTA1 at 3.01 MHz in the model's characterisation) and -0.18 dB (5.38 MHz),
+in 27 CPU-seconds.
+
 ## Operating point of the characterisation with an unequal comparator pair
 
 The second circuit fault was first drawn as the inp device of the comparator's pair at 8 um, half of
@@ -1004,7 +1015,7 @@ matrix at OTA2's tail in one of them. The same failure came with inn at 32 um, w
 drawn converged. The comparator is held in precharge in those cases, so its outputs, its pair's
 drains and its tail lie at vdd. Fix: the operating point deck sets those nodes to vdd beside the
 latch's hit-low state. With that nodeset, inn at 32 um read a trip point of 24.3 mV and a first hit at
-cycle 265 at ss_cold (26.9 mV and 285 at tt, 31.9 mV and 305 at ff_hot), and that slip is the kept
+cycle 265 at ss_cold (26.9 mV and 285 at tt, 31.9 mV and 305 at ff_hot, at 83de1ee), and that slip is the kept
 fault, comparator_pair_width, against the new row model_first_hit_corners. inp at 8 um still found no
 operating point at ss_cold with the nodeset, and was dropped.
 
