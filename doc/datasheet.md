@@ -96,9 +96,9 @@ both configurations); the whole runs at 6e56b08, fbf99fe and f4c805e printed the
 | hit counter bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | | | | logic, logic_reset, RTL |
 | hit counter flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 747.4 ns, 0.112 ns | | | | flow, routed layout at the slow and fast Liberty corners |
 
-The power row is stated at tt only. signoff labels the rows of the whole-circuit, offset, model and
-agreement benches "on the schematic", although their netlists hold the reduced extracted core; the
-sources above are read from the run folders.
+The power row is stated at tt only. The whole-circuit, offset, model and agreement rows simulate the
+extracted core with the bias, phase generator and comparator from their schematics, until those
+blocks are drawn, so signoff prints them "on the schematic" and names those blocks in its note.
 
 ## Curves
 
@@ -137,8 +137,10 @@ the sum errs high.
 
 - The comparator's reset kicks out at the start of each ph1 and its decision kicks it during ph2. A
   user of the out pin sees these steps, which settle before the end of each phase.
-- The peak gain depends on OTA1's gain-bandwidth (1.90 to 2.45 MHz over the corners in ota_loop on the
-  schematic), which sets how much smaller alpha6 acts on a moving input. It is corrected at tt only.
+- The peak gain depends on OTA1's gain-bandwidth (3.03 to 5.46 MHz over the corners and the crossings
+  of the ranges in ota_loop on the schematic), which sets how much smaller alpha6 acts on a moving
+  input. alpha4 is set at the middle of that lag, and the tone build-up reads -0.06 to +0.27 dB
+  against 0 dB over the three corners and four crossings (chain, extracted core, at b2d6ba2).
 - The clear leaves a small ring at release (0.56 to 0.88 mV at out over the corners, release_ring_mv
   of the ringdown bench on the extracted core in the whole run at fbf99fe), which decays at the poles' time constant.
 - The model and the noise figure are estimates. The model leaves out the comparator's kick on out and
