@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIG = signoff/ustab.toml
 LOGIC_DIR ?= build/logic
 
-.PHONY: run test pytest signoff array layout extract wiring crossings logic logic_bench logic_reset flow gain-run noise plots
+.PHONY: run test pytest signoff array layout extract wiring crossings logic logic_bench logic_reset flow gain-run chain4 noise plots
 
 run:
 	$(PYTHON) -m ustab.solver
@@ -69,6 +69,11 @@ gain-run: extract
 	for corner in tt ss_cold ff_hot; do \
 		signoff sim $(CONFIG) model --corner $$corner --samples 0 -j 1 --out build/gain_run_model/$$corner || exit 1; \
 	done
+
+# the 100 mV tone through ustab4 on transistors at tt, both cores extracted, to its first hit (about
+# 30 CPU-minutes), outside CI
+chain4: extract
+	signoff sim chain4/chain4.toml chain4 --corner tt -j 1 --out build/chain4
 
 # noise estimate at tt from .noise and kT/C, outside CI
 noise:

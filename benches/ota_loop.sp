@@ -1,6 +1,7 @@
 ota_loop: loop gain of each OTA with its switched capacitor network, in each phase
 .include ../ip/ota.sp
 .include ../ip/bias.sp
+.include ../ip/bias4.sp
 .include ../ip/sc_array.sp
 .include ../ip/comparator.sp
 
@@ -28,6 +29,33 @@ rth th vth 10k
 xcomparator out vth p2 hit vdd 0 comparator
 .ends core
 
+* the first section of ustab4 with the second on its output, both biased from bias4
+* out is mid here. It carries the second array's vin (alpha6 unswitched into that array's sum1, alpha4
+* switched in ph2) and the 0.5 pF test pin, and the second section's own amplifiers hold its summing
+* nodes as in the circuit. There is no comparator on mid.
+.subckt cascade vdd p1 p1b p2 p2b g1 s1 g2 s2 v1 out vcm th
+vsupply_ref supply_ref 0 {vdd}
+iref supply_ref iref 1u
+vcm_source vcm_source 0 {vdd/2}
+rcm vcm_source vcm 10k
+vin_source vin_source 0 {vdd/2}
+rin vin_source vin 1k
+xbias iref vdd 0 bias4
+xota1 vcm g1 v1 iref vdd 0 ota
+xota2 vcm g2 out iref vdd 0 ota
+xarray vin vcm v1 out s1 s2 p1 p1b p2 p2b p1 p1b p2 p2b 0 vdd 0 vdd vdd 0 sc_array
+ldc1 v1 s1 1G
+ldc2 out s2 1G
+cpin out 0 0.5p
+
+xota1_second vcm sum1_second v1_second iref vdd 0 ota
+xota2_second vcm sum2_second out_second iref vdd 0 ota
+xarray_second out vcm v1_second out_second sum1_second sum2_second p1 p1b p2 p2b p1 p1b p2 p2b 0 vdd 0 vdd vdd 0 sc_array
+ldc1_second v1_second sum1_second 1G
+ldc2_second out_second sum2_second 1G
+cpin_second out_second 0 0.5p
+.ends cascade
+
 vdd vdd 0 {vdd}
 
 * thresholds
@@ -52,6 +80,9 @@ xota2_ph1 vdd vdd 0 0 vdd sum1_ota2_ph1 sum1_ota2_ph1 g_ota2_ph1 s_ota2_ph1 v1_o
 xota2_ph2 vdd 0 vdd vdd 0 sum1_ota2_ph2 sum1_ota2_ph2 g_ota2_ph2 s_ota2_ph2 v1_ota2_ph2 o_ota2_ph2 cm_ota2_ph2 th_decided core
 xota2_ph1_load vdd vdd 0 0 vdd sum1_ota2_ph1_load sum1_ota2_ph1_load g_ota2_ph1_load s_ota2_ph1_load v1_ota2_ph1_load o_ota2_ph1_load cm_ota2_ph1_load th_quiet core
 xota2_ph2_load vdd 0 vdd vdd 0 sum1_ota2_ph2_load sum1_ota2_ph2_load g_ota2_ph2_load s_ota2_ph2_load v1_ota2_ph2_load o_ota2_ph2_load cm_ota2_ph2_load th_decided core
+xota1_ph2_cascade vdd 0 vdd vdd 0 g_ota1_ph2_cascade s_ota1_ph2_cascade sum2_ota1_ph2_cascade sum2_ota1_ph2_cascade o_ota1_ph2_cascade out_ota1_ph2_cascade cm_ota1_ph2_cascade th_decided cascade
+xota2_ph1_cascade vdd vdd 0 0 vdd sum1_ota2_ph1_cascade sum1_ota2_ph1_cascade g_ota2_ph1_cascade s_ota2_ph1_cascade v1_ota2_ph1_cascade o_ota2_ph1_cascade cm_ota2_ph1_cascade th_quiet cascade
+xota2_ph2_cascade vdd 0 vdd vdd 0 sum1_ota2_ph2_cascade sum1_ota2_ph2_cascade g_ota2_ph2_cascade s_ota2_ph2_cascade v1_ota2_ph2_cascade o_ota2_ph2_cascade cm_ota2_ph2_cascade th_decided cascade
 
 * extra load allowed on out
 cload_ota2_ph1_load o_ota2_ph1_load 0 0.5p
@@ -79,11 +110,22 @@ iinj_ota2_ph1_load 0 j_ota2_ph1_load dc 0 ac 0
 vinj_ota2_ph2_load g_ota2_ph2_load j_ota2_ph2_load dc 0 ac 1
 vret_ota2_ph2_load j_ota2_ph2_load s_ota2_ph2_load dc 0
 iinj_ota2_ph2_load 0 j_ota2_ph2_load dc 0 ac 0
+vinj_ota1_ph2_cascade g_ota1_ph2_cascade j_ota1_ph2_cascade dc 0 ac 1
+vret_ota1_ph2_cascade j_ota1_ph2_cascade s_ota1_ph2_cascade dc 0
+iinj_ota1_ph2_cascade 0 j_ota1_ph2_cascade dc 0 ac 0
+vinj_ota2_ph1_cascade g_ota2_ph1_cascade j_ota2_ph1_cascade dc 0 ac 1
+vret_ota2_ph1_cascade j_ota2_ph1_cascade s_ota2_ph1_cascade dc 0
+iinj_ota2_ph1_cascade 0 j_ota2_ph1_cascade dc 0 ac 0
+vinj_ota2_ph2_cascade g_ota2_ph2_cascade j_ota2_ph2_cascade dc 0 ac 1
+vret_ota2_ph2_cascade j_ota2_ph2_cascade s_ota2_ph2_cascade dc 0
+iinj_ota2_ph2_cascade 0 j_ota2_ph2_cascade dc 0 ac 0
 
 .control
-set cases = ( ota1_ph1 ota1_ph2 ota2_ph1 ota2_ph2 ota2_ph1_load ota2_ph2_load )
+set cases = ( ota1_ph1 ota1_ph2 ota2_ph1 ota2_ph2 ota2_ph1_load ota2_ph2_load ota1_ph2_cascade ota2_ph1_cascade ota2_ph2_cascade )
 source $ROOT/benches/loop_gain.ctl
 meas ac gbw_ota1_hz when open_db_ota1_ph2=0 fall=1
 meas ac gbw_ota2_hz when open_db_ota2_ph2=0 fall=1
+meas ac gbw_ota1_cascade_hz when open_db_ota1_ph2_cascade=0 fall=1
+meas ac gbw_ota2_cascade_hz when open_db_ota2_ph2_cascade=0 fall=1
 .endc
 .end

@@ -1,0 +1,89 @@
+Ustab4 cascade after a short burst, for the second section's poles and the comparator on out
+.include ../ip/ustab4.sp
+
+* a burst of two f0 periods at 0.3 V takes mid to about 27 mV and out to a few mV, so the tolerance
+* of the agreement bench serves here too
+.options reltol=5e-6 vntol=5e-8 trtol=200
+
+* the supplies start at their full value with rst_n low, and the clear opens at 1.5 periods; the
+* burst starts and ends in the middle of ph1, on zero crossings of the tone
+* vth sits 5 mV above vcm. mid passes it within the burst's first f0 period, and out only about 120
+* cycles after the burst starts, after the cycles that the identification reads.
+.param period=5u burst=0.3 threshold=0.005 release_request={0.75*period} burst_start={1.75*period}
++ burst_stop={41.75*period} stop={200*period}
+
+* supplies and references
+vdd vdd 0 {vdd}
+viref_supply iref_supply 0 {vdd}
+iref iref_supply iref 1u
+vcm_source vcm_source 0 {vdd/2}
+rcm vcm_source vcm 10k
+vth_source vth_source 0 {vdd/2+threshold}
+rth vth_source vth 10k
+
+* clock and reset
+vclk clk_source 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
+rclk clk_source clk 1k
+vrst rst_source 0 pwl(0 0 {release_request} 0 {release_request+5n} {vdd})
+rrst rst_source rst_n 1k
+
+* burst
+* the second source cancels the first from burst_stop on, a whole number of periods later
+vburst_on burst_on 0 sin({vdd/2} {burst} {1/(20*period)} {burst_start})
+vburst_off vin_source burst_on sin(0 {-burst} {1/(20*period)} {burst_stop})
+rin vin_source vin 1k
+
+* time in us, for the end of the run
+vtimer timer 0 pwl(0 0 1 1e6)
+rtimer timer 0 1meg
+
+xdut vin vcm vth iref clk rst_n mid out hit vdd 0 ustab4
+cmid mid 0 0.5p
+cload out 0 0.5p
+
+.tran 100n {stop}
+.save v(clk) v(xdut.clr) v(hit) v(vin_source) v(vcm) v(vth) v(mid) v(out) v(timer) i(vdd)
+.control
+
+* run to the first hit after the burst starts, or to the end
+* A decision right at the trip point can flip hit for a few ns and back, so a rise of hit counts
+* only if hit is still high 1 us later.
+let finish = 1e-3 - 1n
+stop when v(timer) > 8.75
+run
+let latched = 0
+let tries = 0
+while latched < 0.5
+  delete all
+  stop when v(hit) > 0.5
+  resume
+  let rise = time[length(time) - 1]
+  let tries = tries + 1
+  if rise > finish
+    let latched = 1
+  else
+    let check = 1e6 * (rise + 1u)
+    delete all
+    stop when v(timer) > $&check
+    resume
+    let latched = v(hit)[length(v(hit)) - 1] > 0.5
+  end
+  if tries > 40
+    let latched = 1
+  end
+end
+
+* then two more cycles
+let now = time[length(time) - 1]
+if now < finish
+  let target = 1e6 * (now + 10u)
+  delete all
+  stop when v(timer) > $&target
+  resume
+end
+
+set wr_singlescale
+set wr_vecnames
+wrdata cascade.txt v(clk) v(xdut.clr) v(hit) v(vin_source) v(vcm) v(vth) v(mid) v(out) i(vdd)
+.endc
+.end
