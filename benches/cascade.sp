@@ -1,14 +1,14 @@
 Ustab4 cascade after a short burst, for the second section's poles and the comparator on out
 .include ../ip/ustab4.sp
 
-* a burst of two f0 periods at 0.3 V takes mid to about 27 mV and out to a few mV, so the tolerance
-* of the agreement bench serves here too
-.options reltol=5e-6 vntol=5e-8 trtol=200
+* reltol 5e-6, the agreement bench's, left errors of 50 uV in out's samples of a few mV and read f0
+* 0.14% high against 2.5e-6 at tt; 1.25e-6 moved f0 by a further 0.007% and Q by 0.15%
+.options reltol=2.5e-6 vntol=2.5e-8 trtol=200
 
 * the supplies start at their full value with rst_n low, and the clear opens at 1.5 periods; the
 * burst starts and ends in the middle of ph1, on zero crossings of the tone
-* vth sits 5 mV above vcm. mid passes it within the burst's first f0 period, and out only about 120
-* cycles after the burst starts, after the cycles that the identification reads.
+* vth sits 5 mV above vcm. mid passes it in the burst's first f0 period, and out's peaks only from
+* about 85 cycles after the burst starts, after the 80 cycles that the identification reads.
 .param period=5u burst=0.3 threshold=0.005 release_request={0.75*period} burst_start={1.75*period}
 + burst_stop={41.75*period} stop={200*period}
 
@@ -47,7 +47,9 @@ cload out 0 0.5p
 
 * run to the first hit after the burst starts, or to the end
 * A decision right at the trip point can flip hit for a few ns and back, so a rise of hit counts
-* only if hit is still high 1 us later.
+* only if hit is still high 1 us later. The loop never resumes a finished run, because resume then
+* starts a new one, whose vectors hide the loop's own (at ss_cold the loop went on that way for 29
+* CPU-minutes).
 let finish = 1e-3 - 1n
 stop when v(timer) > 8.75
 run
@@ -67,6 +69,9 @@ while latched < 0.5
     stop when v(timer) > $&check
     resume
     let latched = v(hit)[length(v(hit)) - 1] > 0.5
+    if time[length(time) - 1] > finish
+      let latched = 1
+    end
   end
   if tries > 40
     let latched = 1
@@ -82,6 +87,7 @@ if now < finish
   resume
 end
 
+rusage everything
 set wr_singlescale
 set wr_vecnames
 wrdata cascade.txt v(clk) v(xdut.clr) v(hit) v(vin_source) v(vcm) v(vth) v(mid) v(out) i(vdd)

@@ -42,7 +42,9 @@ cload out 0 0.5p
 
 * run to the first hit after the tone starts
 * A decision right at the trip point can flip hit for a few ns and back, so a rise of hit counts
-* only if hit is still high 1 us later.
+* only if hit is still high 1 us later. The loop never resumes a finished run, because resume then
+* starts a new one, whose vectors hide the loop's own (at ss_cold the loop went on that way for 29
+* CPU-minutes).
 let finish = 3.4425e-3 - 1n
 stop when v(mark) > 0.5
 run
@@ -62,6 +64,9 @@ while latched < 0.5
     stop when v(timer) > $&check
     resume
     let latched = v(hit)[length(v(hit)) - 1] > 0.5
+    if time[length(time) - 1] > finish
+      let latched = 1
+    end
   end
   if tries > 40
     let latched = 1

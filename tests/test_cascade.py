@@ -61,11 +61,19 @@ def test_identify_reads_a_growing_section_as_negative_q():
     assert cascade.identify(mid, respond(mid, section(10e3, -50.0))).q == pytest.approx(-50.0, rel=1e-4)
 
 
-def test_identify_misfit_shows_a_record_the_equation_does_not_hold():
+def noisy(out, share, seed=5):
+    return out + share * np.std(out) * np.random.default_rng(seed).standard_normal(out.size)
+
+
+def test_identify_holds_q_against_a_little_noise_and_shows_it_in_the_misfit():
     mid = burst()
     out = respond(mid, section(10e3, 50.0))
-    out += 0.02 * np.std(out) * np.random.default_rng(5).standard_normal(out.size)
-    assert cascade.identify(mid, out).residual_pct > 2
+    quiet = cascade.identify(mid, noisy(out, 0.001))
+    loud = cascade.identify(mid, noisy(out, 0.02))
+    assert quiet.q == pytest.approx(50.0, rel=0.05)
+    assert quiet.f0_hz == pytest.approx(10e3, rel=5e-4)
+    assert 0.06 < quiet.residual_pct < 0.12
+    assert 1.2 < loud.residual_pct < 2.4
 
 
 @pytest.mark.parametrize("cut", ["short", "unequal", "nan", "still"])
@@ -215,3 +223,38 @@ def test_analysis_seconds_reads_one_report():
         cascade.analysis_seconds("no report")
     with pytest.raises(ValueError):
         cascade.analysis_seconds("Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 2\n")
+
+
+def tone_waves(cycles=175, first_hit=120, quiet_mid=0.0015):
+    """A record as benches/chain4.sp writes it, reduced: the clear opens at 7.5 T, the tone starts at
+    48.5 T, out rises by 0.1 mV a cycle from the tone start and mid swings 40 mV, and hit rises in the
+    ph2 before the first_hit-th rising edge after the tone starts."""
+    time = np.arange(0, cycles * T, T / 100)
+    start = 48.5 * T
+    after = np.clip(np.floor((time - start) / T), 0, None)
+    mid = VDD / 2 + quiet_mid + np.where(time > start, 0.04 * np.sin(2 * np.pi * after / 20 + 0.5), 0.0)
+    edge = (48 + first_hit) * T
+    return {
+        "time": time, "clk": clock(time), "clr": np.where(time < 7.5 * T, VDD, 0.0),
+        "hit": np.where(time > edge - 0.3 * T, VDD, 0.0), "mark": np.where(time > start, 1.0, 0.0),
+        "vin": np.full(time.size, VDD / 2), "vth": np.full(time.size, VDD / 2 + 0.03),
+        "mid": mid, "out": VDD / 2 + 1e-4 * after, "supply": np.full(time.size, -12e-6),
+    }
+
+
+def test_tone_figures_of_a_known_record():
+    result, missing = cascade.tone(tone_waves(), VDD)
+    assert result["quiet_cycles"] == pytest.approx(41.0, abs=0.02)
+    assert result["first_hit_cycles"] == 120
+    assert result["power_uw"] == pytest.approx(14.4, rel=1e-6)
+    # the decision before the 120th edge read out as the 118th cycle of the tone left it
+    assert result["out_at_hit_mv"] == pytest.approx(118 * 0.1 - 30, abs=1e-6)
+    assert result["mid_peak_mv"] == pytest.approx(40.0, rel=0.01)
+    assert missing == []
+
+
+def test_tone_without_a_hit_says_so_and_a_short_record_fails():
+    result, missing = cascade.tone(tone_waves(first_hit=400), VDD)
+    assert "first_hit_cycles" not in result and len(missing) == 1
+    with pytest.raises(ValueError, match="power window"):
+        cascade.tone(tone_waves(cycles=140), VDD)

@@ -35,8 +35,8 @@ F0_HZ = FS_HZ / 20
 RELEASE_S = 1.5 * PERIOD_S
 BURST_START_S = 1.75 * PERIOD_S
 BURST_CYCLES = 40
-# the fit reads the burst and the 50 cycles after it, and the power the first 80 cycles
-IDENTIFY_CYCLES = BURST_CYCLES + 50
+# the fit reads the burst and the 40 cycles after it, and the power the same 80 cycles
+IDENTIFY_CYCLES = BURST_CYCLES + 40
 POWER_CYCLES = 80
 
 # mid is read this long before the rising clk edge, where the second section samples it, and out and
@@ -377,7 +377,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ustab.cascade", description=__doc__.splitlines()[0])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     mode = parser.add_mutually_exclusive_group()
-    mode.add_argument("--post", action="store_true", help="read the folder's cascade.txt without simulating")
+    mode.add_argument("--post", action="store_true", help="read the folder's cascade.txt and cascade.log without simulating")
     mode.add_argument("--tone", action="store_true", help="read the folder's chain4.txt and run.log")
     args = parser.parse_args(argv)
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -398,6 +398,7 @@ def main(argv=None):
             vdd = characterise.supply(header) if header else float(os.environ["SIGNOFF_VDD"])
             waves = post.renamed(measure.load_waveforms(folder / "cascade.txt"))
             result, missing = figures(waves, vdd)
+            result["analysis_cpu_minutes"] = analysis_seconds((folder / "cascade.log").read_text()) / 60
     except (OSError, KeyError, ValueError, characterise.CharacteriseError) as error:
         sys.stderr.write(f"ustab.cascade: {error}\n")
         return 1
