@@ -1,9 +1,9 @@
 Ustab4 cascade after a short burst, for the second section's poles and the comparator on out
 .include ../ip/ustab4.sp
 
-* reltol 5e-6, the agreement bench's, left errors of 50 uV in out's samples of a few mV and read f0
-* 0.14% high against 2.5e-6 at tt; 1.25e-6 moved f0 by a further 0.007% and Q by 0.15%
-.options reltol=2.5e-6 vntol=2.5e-8 trtol=200
+* out's samples are a few mV, and reltol sets how well the fit reads them: at ss_cold 2.5e-6 read Q
+* 43.2 and f0 +0.26%, 1.25e-6 read 45.9 and +0.17%, with a third of the misfit
+.options reltol=1.25e-6 vntol=1.25e-8 trtol=200
 
 * the supplies start at their full value with rst_n low, and the clear opens at 1.5 periods; the
 * burst starts and ends in the middle of ph1, on zero crossings of the tone
