@@ -1,8 +1,9 @@
 Ustab4 cascade after a short burst, for the second section's poles and the comparator on out
 .include ../ip/ustab4.sp
 
-* out's samples are a few mV, and reltol sets how well the fit reads them: at ss_cold 2.5e-6 read Q
-* 43.2 and f0 +0.26%, 1.25e-6 read 45.9 and +0.17%, with a third of the misfit
+* out's samples are a few mV, and reltol sets how well the fit reads them. At ss_cold 2.5e-6, 1.25e-6
+* and 6.25e-7 read f0 +0.26%, +0.17% and +0.16%, and Q 43.2, 45.9 and 43.7, so f0 holds from 1.25e-6
+* on while Q scatters by about 3% with the fit.
 .options reltol=1.25e-6 vntol=1.25e-8 trtol=200
 
 * the supplies start at their full value with rst_n low, and the clear opens at 1.5 periods; the
