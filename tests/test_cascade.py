@@ -1,5 +1,7 @@
 import cmath
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -81,7 +83,7 @@ def test_identify_refuses_a_truncated_or_garbled_record(cut):
     mid = burst()
     out = respond(mid, section(10e3, 50.0))
     if cut == "short":
-        mid, out = mid[:cascade.MIN_SAMPLES], out[:cascade.MIN_SAMPLES]
+        mid, out = mid[:cascade.MIN_SAMPLES - 1], out[:cascade.MIN_SAMPLES - 1]
     elif cut == "unequal":
         out = out[:-1]
     elif cut == "nan":
@@ -258,3 +260,37 @@ def test_tone_without_a_hit_says_so_and_a_short_record_fails():
     assert "first_hit_cycles" not in result and len(missing) == 1
     with pytest.raises(ValueError, match="power window"):
         cascade.tone(tone_waves(cycles=140), VDD)
+
+
+def deck_values(path):
+    """The .param values and the control's finish time of a deck, in seconds."""
+    text = Path(path).read_text().replace("\n+", " ")
+    values = {}
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            values.update(re.findall(r"(\w+)=(\S+)", line))
+    finish = re.search(r"^let finish = (\S+) - 1n$", text, re.MULTILINE)
+    stop = re.search(r"^\.tran \S+ \{(\w+)\}$|^\.tran \S+ \{([\d.]+)\*period\}$", text, re.MULTILINE)
+    assert finish and stop, path
+    periods = {name: float(match.group(1)) * T for name, value in values.items()
+               if (match := re.fullmatch(r"\{([\d.]+)\*period\}", value))}
+    periods["stop"] = periods[stop.group(1)] if stop.group(1) else float(stop.group(2)) * T
+    return values, periods, float(finish.group(1))
+
+
+def test_cascade_deck_and_code_take_the_same_timing():
+    values, periods, finish = deck_values(cascade.DECK)
+    # the clear opens on the falling clk edge after rst_n rises
+    assert (math.floor(periods["release_request"] / T - 0.5) + 1.5) * T == pytest.approx(cascade.RELEASE_S)
+    assert periods["burst_start"] == pytest.approx(cascade.BURST_START_S)
+    assert periods["burst_stop"] - periods["burst_start"] == pytest.approx(cascade.BURST_CYCLES * T)
+    assert float(values["burst"]) == 0.3 and float(values["threshold"]) == 0.005
+    assert periods["stop"] == pytest.approx(finish)
+    assert finish > cascade.BURST_START_S + (cascade.IDENTIFY_CYCLES + 2) * T
+
+
+def test_tone_deck_runs_long_enough_for_its_power_window():
+    values, periods, finish = deck_values(cascade.ROOT / "benches" / "chain4.sp")
+    assert periods["stop"] == pytest.approx(finish)
+    assert finish > periods["tone_start"] + cascade.TONE_POWER_CYCLES * T
+    assert float(values["amplitude"]) == 0.1

@@ -48,8 +48,8 @@ SAMPLE_MARGIN_S = 100e-9
 TONE_POWER_CYCLES = 100
 RATIO = 20
 
-# least samples of a fit, twice its six coefficients
-MIN_SAMPLES = 12
+# least samples of a fit, twice the eight parameters of the output fit
+MIN_SAMPLES = 16
 # singular values of the regression below this share of the largest leave the fit undetermined
 RANK_SHARE = 1e-9
 # grid of the peak search over (0, fs/2)
@@ -176,8 +176,8 @@ def identify(mid, out, fs_hz=FS_HZ):
     mid, out = _record(mid, "mid"), _record(out, "out")
     if mid.size != out.size:
         raise ValueError(f"{mid.size} samples of mid against {out.size} of out")
-    if out.size < MIN_SAMPLES + 2:
-        raise ValueError(f"{out.size} samples, at least {MIN_SAMPLES + 2} are needed")
+    if out.size < MIN_SAMPLES:
+        raise ValueError(f"{out.size} samples, at least {MIN_SAMPLES} are needed")
 
     # centred, so that the constant column is not nearly parallel to the others
     out_c, mid_c = out - out.mean(), mid - mid.mean()
