@@ -96,18 +96,21 @@ def chain_figures(record, release_ns, tone_ns):
     return figures
 
 
-def tone_figures(folder, files, f0_hz, q):
+def tone_figures(folder, files, f0_hz, q, sweep=True):
     """The chain's tone and the sweep in one run: five tones about the sections' pole, 1/(2Q) apart,
-    and one at f0/2, each read on out over the last cycles."""
+    and one at f0/2, each read on out over the last cycles. Without sweep, the chain's tone alone."""
     width = f0_hz / (2 * q)
     frequencies = [f0_hz + width * (index - (model.SWEEP_POINTS - 1) / 2) for index in range(model.SWEEP_POINTS)]
     frequencies.append(model.F0_HZ / 2)
     chain = model.Stimulus(reset_ns=model.CHAIN_RESET_NS, tone_start_ns=model.TONE_START_NS, tone_hz=model.F0_HZ,
                            tone_v=model.TONE_V)
-    sweep = [model.Stimulus(reset_ns=model.CHAIN_RESET_NS, tone_start_ns=model.RELEASE_NS, tone_hz=frequency,
+    tones = [model.Stimulus(reset_ns=model.CHAIN_RESET_NS, tone_start_ns=model.RELEASE_NS, tone_hz=frequency,
                             tone_v=model.TONE_V) for frequency in frequencies]
-    cycles = max(SWEEP_CYCLES, int(model.TONE_START_NS / model.PERIOD_NS) + TONE_CYCLES + 1)
-    records = model.run(folder, files, [chain, *sweep], cycles, "tones", testbench=CASCADE)
+    chain_cycles = int(model.TONE_START_NS / model.PERIOD_NS) + TONE_CYCLES + 1
+    if not sweep:
+        (record,) = model.run(folder, files, [chain], chain_cycles, "tones", testbench=CASCADE)
+        return chain_figures(record, model.RELEASE_NS, model.TONE_START_NS)
+    records = model.run(folder, files, [chain, *tones], max(SWEEP_CYCLES, chain_cycles), "tones", testbench=CASCADE)
     result = chain_figures(records[0], model.RELEASE_NS, model.TONE_START_NS)
 
     window_ns = (SWEEP_CYCLES - SWEEP_WINDOW_CYCLES) * model.PERIOD_NS
@@ -122,7 +125,7 @@ def tone_figures(folder, files, f0_hz, q):
     return result
 
 
-def figures(folder, sections):
+def figures(folder, sections, sweep=True):
     folder = Path(folder)
     files = {}
     for name, parameters in zip(SECTIONS, sections):
@@ -134,7 +137,7 @@ def figures(folder, sections):
     # a ring that grows has no steady tone to measure
     if min(qs) > 0:
         f0_hz = model.F0_HZ * (1 + np.mean([result[f"{name}_f0_error_pct"] for name in SECTIONS]) / 100)
-        result.update(tone_figures(folder, files, f0_hz, float(np.mean(qs))))
+        result.update(tone_figures(folder, files, f0_hz, float(np.mean(qs)), sweep))
     return result
 
 
@@ -147,7 +150,7 @@ def main(argv=None):
         if not (args.folder and header and netlist):
             raise model.ModelError("run under signoff: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST are needed")
         sections = characterise.characterise_cascade(args.folder, header, netlist)
-        result = figures(args.folder, sections)
+        result = figures(args.folder, sections, sweep=not model.mismatch_sample())
     except (OSError, ValueError, characterise.CharacteriseError, model.ModelError) as error:
         sys.stderr.write(f"ustab.model4: {error}\n")
         return 1
@@ -156,7 +159,9 @@ def main(argv=None):
             print(f"{name}_{key} = {value:.6g}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    if "gain_db" not in result:
+    if model.mismatch_sample():
+        print("gain_db and atten_db are taken at the corners only, since no row reads them over the mismatch set")
+    if "first_hit_cycles" not in result and "quiet_hits" not in result:
         print("a section's ring grows (Q below 0), so the tone figures have no value")
     else:
         if "first_hit_cycles" not in result:
