@@ -236,3 +236,12 @@ def test_load_records_rejects_garbled_or_missing_channels(tmp_path):
     for path in (garbled, short, backwards, half_channel, flag, tmp_path / "missing.txt"):
         with pytest.raises((ValueError, FileNotFoundError)):
             model.load_records(path, 1)
+
+
+def test_mismatch_sample_follows_the_seed(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    assert not model.mismatch_sample()
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert not model.mismatch_sample()
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    assert model.mismatch_sample()
