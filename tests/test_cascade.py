@@ -294,3 +294,17 @@ def test_tone_deck_runs_long_enough_for_its_power_window():
     assert periods["stop"] == pytest.approx(finish)
     assert finish > periods["tone_start"] + cascade.TONE_POWER_CYCLES * T
     assert float(values["amplitude"]) == 0.1
+
+
+def test_model_agreement_only_at_typical(tmp_path):
+    result = {"q": 48.0}
+    lines = cascade.model_agreement(tmp_path, "header.spice", "cells.spice", result, corner="ss_cold")
+    assert "q_model" not in result and "tt only" in lines[0]
+    lines = cascade.model_agreement(tmp_path, "header.spice", "cells.spice", {}, corner="tt")
+    assert "not identified" in lines[0]
+
+
+def test_model_agreement_fails_without_the_netlist(tmp_path):
+    with pytest.raises(OSError):
+        cascade.model_agreement(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", {"q": 48.0},
+                                corner="tt")

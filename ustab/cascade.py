@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ustab import characterise, measure, post
+from ustab import characterise, measure, model, model4, post
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "cascade.sp"
@@ -54,6 +54,8 @@ MIN_SAMPLES = 16
 RANK_SHARE = 1e-9
 # grid of the peak search over (0, fs/2)
 PEAK_POINTS = 200001
+# the specification compares model and transistors at typical
+AGREEMENT_CORNER = "tt"
 
 
 @dataclass(frozen=True)
@@ -373,6 +375,22 @@ def deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
+def model_agreement(folder, header, netlist, result, corner=None):
+    """At tt, the model's Q of the second section, from its ring-down on the parameters of its own
+    core characterised in place in the cascade (ustab.model4), against the Q identified here.
+    Adds q_model and q_model_error_pct to result; returns the lines that say what has no value."""
+    corner = os.environ.get("SIGNOFF_CORNER") if corner is None else corner
+    if corner != AGREEMENT_CORNER:
+        return [f"the model's second section is compared at {AGREEMENT_CORNER} only, so q_model has no value"]
+    if "q" not in result:
+        return ["the second section was not identified, so q_model has no value"]
+    sections = characterise.characterise_cascade(folder, header, netlist)
+    modelled = model4.section_ringdowns(folder, sections)["section2_q"]
+    result["q_model"] = modelled
+    result["q_model_error_pct"] = (modelled / result["q"] - 1) * 100
+    return []
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ustab.cascade", description=__doc__.splitlines()[0])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
@@ -399,7 +417,9 @@ def main(argv=None):
             waves = post.renamed(measure.load_waveforms(folder / "cascade.txt"))
             result, missing = figures(waves, vdd)
             result["analysis_cpu_minutes"] = analysis_seconds((folder / "cascade.log").read_text()) / 60
-    except (OSError, KeyError, ValueError, characterise.CharacteriseError) as error:
+            if not args.post:
+                missing += model_agreement(folder, header, netlist, result)
+    except (OSError, KeyError, ValueError, characterise.CharacteriseError, model.ModelError) as error:
         sys.stderr.write(f"ustab.cascade: {error}\n")
         return 1
     for line in missing:
