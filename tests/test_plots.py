@@ -65,3 +65,32 @@ def test_cascade_response_is_one_section_squared(tmp_path):
     # two synchronous sections of Q 50 at 10 kHz: 0.64 f0/Q
     assert figures["bandwidth_hz"] == pytest.approx(0.6436 * 10019 / 50, rel=0.02)
     assert (tmp_path / "two.png").stat().st_size > 0
+
+
+def cascade_records(path, hit_cycle):
+    """Records of the ustab4 model bench's tone run, one channel: a rising edge every 5 us from 0 and a
+    falling edge 2.5 us after it; hit at the hit_cycle-th rising edge after the tone starts."""
+    lines = []
+    tone_edge = 49  # first rising edge after the tone's start at 48.5 periods
+    for index in range(160):
+        for clk, time_ns in ((1, index * 5000.0), (0, index * 5000.0 + 2500.0)):
+            out = 0.001 * max(0, index - tone_edge)
+            hit = int(clk == 1 and index == tone_edge + hit_cycle - 1)
+            lines.append(f"0 {clk} {time_ns + 1} 0 {2 * out} 0 {out} {hit} 0")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_cascade_buildup_reads_the_first_hit(tmp_path):
+    cascade_records(tmp_path / "tones_records.txt", 73)
+    assert plots.cascade_buildup(tmp_path, tmp_path / "b.png") == {"first_hit_cycles": 73}
+    cascade_records(tmp_path / "tones_records.txt", 37)
+    assert plots.cascade_buildup(tmp_path, tmp_path / "b.png") == {"first_hit_cycles": 37}
+    assert (tmp_path / "b.png").stat().st_size > 0
+
+
+def test_cascade_buildup_fails_on_a_missing_or_garbled_record(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        plots.cascade_buildup(tmp_path, tmp_path / "b.png")
+    (tmp_path / "tones_records.txt").write_text("0 1 0.5 0 0 0\n")
+    with pytest.raises(ValueError):
+        plots.cascade_buildup(tmp_path, tmp_path / "b.png")

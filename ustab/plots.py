@@ -133,6 +133,39 @@ def buildup(folder, path, vdd=1.2):
     return {"first_hit_cycles": first}
 
 
+def cascade_buildup(folder, path):
+    """ustab4's build-up under the chain's 100 mV tone on the model: mid and out at the end of each ph1,
+    from the records of bench model4's tone run (channel 0) at one corner."""
+    plt = _pyplot()
+    from ustab import model, model4
+    records_path = Path(folder) / "tones_records.txt"
+    if not records_path.is_file():
+        raise FileNotFoundError(f"no record file {records_path}")
+    channels = len({line.split()[0] for line in records_path.read_text().splitlines() if line.strip()})
+    record = model.load_records(records_path, channels, model4.CASCADE.signals)[0]
+    falls = model.edges(record, False)
+    after = falls["time_ns"] > model.TONE_START_NS
+    cycles = np.arange(1, np.count_nonzero(after) + 1)
+    first = model.chain_figures(record, model.RELEASE_NS, model.TONE_START_NS).get("first_hit_cycles")
+
+    figure, axis = plt.subplots(figsize=(4.2, 2.6))
+    axis.plot(cycles, falls["mid"][after] * 1e3, linewidth=0.4, color="gray", label="mid")
+    axis.plot(cycles, falls["out"][after] * 1e3, linewidth=0.5, color="tab:blue", label="out")
+    axis.axhline(THRESHOLD_MV, color="tab:red", linewidth=0.6, label="vth - vcm")
+    if first is not None:
+        axis.axvline(first, color="black", linestyle="--", linewidth=0.6)
+        axis.annotate(f"first hit, cycle {first}", (first, -THRESHOLD_MV), textcoords="offset points",
+                      xytext=(4, -12))
+    axis.set_xlabel("clock cycles after the tone starts")
+    axis.set_ylabel("from vcm (mV)")
+    axis.set_title("ustab4, 100 mV tone at f0, model at tt")
+    axis.legend(loc="lower right", fontsize=6)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    return {"first_hit_cycles": first}
+
+
 def q_limits(limits=LIMITS):
     """min and max of the q_mismatch row of the specification's limits."""
     with open(limits, "rb") as handle:
@@ -185,6 +218,7 @@ def main(argv=None):
         print("ring-down", ringdown(runs / "ringdown" / "tt", out / "ringdown.png"))
         print("build-up", buildup(runs / "chain" / "tt", out / "buildup.png"))
         print("Q over mismatch", q_mismatch(runs / "model", out / "q-mismatch.png"))
+        print("ustab4 build-up", cascade_buildup(runs / "model4" / "tt", out / "ustab4-buildup.png"))
     except (OSError, KeyError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
