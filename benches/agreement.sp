@@ -5,8 +5,10 @@ Ustab short ring-down of the biquad with its bias, phases and comparator load, f
 .include ../ip/comparator.sp
 
 * A burst of two f0 periods at 0.3 V rings the filter up about twenty times as far as the ring-down
-* bench's one-cycle kick, so the same relative accuracy comes at a looser tolerance.
-.options reltol=5e-6 vntol=5e-8 trtol=200
+* bench's one-cycle kick, so the same relative accuracy comes at a looser tolerance. trtol stays at
+* ngspice's default, because at trtol 200 the clear latch was set again 61 ns after a falling clk edge
+* near the end of the run at tt.
+.options reltol=5e-6 vntol=5e-8
 
 * the supplies start at their full value with rst_n low, and the clear opens at 1.5 periods; the
 * burst starts and ends in the middle of ph1, on zero crossings of the tone

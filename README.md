@@ -28,9 +28,13 @@ whole-circuit benches simulate.
 
 ## Results
 
-Figures from one `bash .ci/run` in a clean clone at f4c805e (8 cores, empty HOME), which ended in
-SIGNOFF PASS for signoff/biquad.toml and signoff/ustab.toml in 23 minutes and 131 CPU-minutes; the
-runs at c6a993b, 6e56b08 and fbf99fe printed the same figures. The whole-circuit benches (ringdown, chain, reject),
+OTA1 now has half of OTA2's Miller capacitor (doc/design-notes.md, Peak gain at the crossings). The
+rows that this moves come from `signoff sim` runs after the change, one ngspice thread a run: chain,
+ringdown, reject, ota_loop, offset and agreement at b2d6ba2 and the model at 83de1ee. The comparator,
+trip, logic, flow, coupling and rule rows come from one `bash .ci/run` in a clean clone at f4c805e,
+before the change, which ended in SIGNOFF PASS for signoff/biquad.toml and signoff/ustab.toml. No whole
+`.ci/run` has been made since the change. `signoff run signoff/biquad.toml` passed at b2d6ba2, and
+`signoff run signoff/crossing.toml` at 83de1ee. The whole-circuit benches (ringdown, chain, reject),
 offset, model and agreement simulate the extracted core (the reduced Magic netlist, capacitance only)
 with the bias, phase generator and comparator from their schematics, until those blocks are drawn.
 signoff prints these rows "on the schematic" and names the blocks each run takes from its schematic.
@@ -40,47 +44,50 @@ ff_hot is ff, 1.32 V, 125 C with bcs passives. Mismatch is 30 fixed-seed samples
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch | Bench, source |
 |---|---|---|---|---|---|---|
-| f0 error | within ±1.5% | +0.139% | +0.165% | +0.069% | | ringdown, extracted |
-| Q | 40 to 62 | 49.24 | 48.27 | 50.82 | | ringdown, extracted |
-| Q of the model | 40 to 62; 36 to 64 over mismatch | 49.60 | 48.68 | 50.57 | 46.30 to 53.88 | model, model |
+| f0 error | within ±1.5% | +0.134% | +0.163% | +0.082% | | ringdown, extracted |
+| Q | 40 to 62 | 49.30 | 48.68 | 50.57 | | ringdown, extracted |
+| Q of the model | 40 to 62; 36 to 64 over mismatch | 49.55 | 48.67 | 50.36 | 46.27 to 53.79 | model, model |
 | model Q against transistor Q (ring-down Q of each, at tt) | within ±8% | +0.41% | | | | agreement, model and extracted |
-| out one cycle after the clear, supply ramp start | at most 10 mV | 0.33 mV | 0.24 mV | 0.63 mV | | ringdown, extracted |
-| ring against the charge equations | within ±1 dB | -0.08 dB | -0.01 dB | -0.11 dB | | ringdown, extracted |
-| ring-down fit residual | at most 2% | 0.08% | 0.10% | 0.05% | | ringdown, extracted |
-| build-up against the charge equations | within ±1 dB | +0.52 dB | +0.19 dB | +0.71 dB | | chain, extracted |
-| first hit after the tone starts | at most 200 cycles | 124 | 125 | 124 | 105 to 145 (model) | chain, extracted |
+| out one cycle after the clear, supply ramp start | at most 10 mV | 0.33 mV | 0.24 mV | 0.64 mV | | ringdown, extracted |
+| ring against the charge equations | within ±1 dB | -0.07 dB | +0.00 dB | -0.11 dB | | ringdown, extracted |
+| ring-down fit residual | at most 2% | 0.06% | 0.06% | 0.04% | | ringdown, extracted |
+| build-up against the charge equations | within ±1 dB | +0.18 dB | +0.01 dB | -0.00 dB | | chain, extracted |
+| first hit after the tone starts | at most 200 cycles | 125 | 125 | 125 | 105 to 164 (model) | chain, extracted |
+| first hit after the tone starts, model | at most 200 cycles | 125 | 125 | 125 | | model, model |
 | hits with a quiet input after the clear | 0 | | | | 0 in every sample | model, model |
-| hits with a tone at f0/2, and at its release | 0 | 0, 0 | 0, 0 | 0, 0 | | reject, extracted |
-| attenuation at f0/2 (stretch) | at least 34 dB | 37.67 dB | 37.48 dB | 37.88 dB | | model, model |
+| hits with a tone at f0/2, and at its release | 0 | 0, 0 | 0, 0 (f4c805e) | 0, 0 (f4c805e) | | reject, extracted |
+| attenuation at f0/2 (stretch) | at least 34 dB | 37.52 dB | 37.36 dB | 37.68 dB | | model, model |
 | tone start to detect, hits_needed 4 (printed) | | 147 | 147 | 147 | | model, model |
 | power (stated at tt) | at most 15 uW, stretch 8 uW | 7.75 uW | | | | chain, extracted |
-| OTA phase margin, worst of six loops | at least 55 deg | 68.3 deg | 72.8 deg | 67.0 deg | | ota_loop, schematic |
+| OTA phase margin, worst of six loops | at least 55 deg | 68.4 deg | 72.9 deg | 67.0 deg | | ota_loop, schematic |
 | comparator resolve, 5 mV beyond the trip point | at most 1000 ns | 44.0 ns | 47.4 ns | 48.8 ns | | comparator, schematic |
 | comparator trip point | within ±4 mV | 0.36 mV | 0.11 mV | 0.44 mV | -2.95 to 3.41 mV | comparator and trip, schematic |
 | non-overlap gap, worst way | 20 to 150 ns | 47.9 ns | 59.3 ns | 45.3 ns | | comparator, schematic |
 | early phases' lead | 10 to 30 ns | 17.3 ns | 15.0 ns | 24.5 ns | | comparator, schematic |
 | phc after ph2 rises / after ph2e falls / before ph2 falls | 50 to 300 / above 0 / above 0 ns | 110.1 / 1.26 / 16.4 | 135.9 / 1.76 / 13.5 | 100.9 / 1.10 / 23.7 | | comparator, schematic |
 | clean releases, release after ph1's fall | 2; 0 to 30 ns | 2; 0.94 ns | 2; 1.65 ns | 2; 0.64 ns | | comparator, schematic |
-| OTA1 and OTA2 offset in the core, three sigma | within ±6.9 mV | | | | -3.74 to 3.84, -4.52 to 3.92 mV | offset, extracted |
+| OTA1 and OTA2 offset in the core, three sigma | within ±6.9 mV | | | | -4.15 to 4.34, -4.52 to 3.92 mV | offset, extracted |
 | hit counter bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | logic, logic_reset, RTL in Icarus |
 | hit counter route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 747.4 ns, 0.112 ns | | | | flow, OpenROAD at the slow and fast Liberty corners |
 | v1 to sum2 and out to sum1 coupling | under 100 aF each | 0 aF, 0 aF | | | | coupling (signoff/biquad.toml), extracted |
 | Q of the drawn capacitors with their extracted wiring | 47 to 53 | 50.03 | | | | wiring (signoff/biquad.toml), extracted |
 | LU.b and wide-line spacing violations | 0 | 0, 0 | | | | rules (signoff/biquad.toml), layout |
 
-Every row is met. Four planted faults are caught: a bypassed nulling resistor (ota_phase_margin), a
-tie column left out of the OTA layout (lu_b), the array's shield track drawn one place too low
-(model_q) and a hit window one cycle short (logic_bench). The solver sets delta and alpha4 against the
-wiring of the drawn array and OTA1's tracking lag (doc/design-notes.md, Q of the extracted core and
-peak gain of the tone build-up). `signoff/pending` lists what stays open: two tool items on
-signoff's source labels.
+Every row is met. Five planted faults are caught: a bypassed nulling resistor (ota_phase_margin), a
+comparator pair of unequal widths (model_first_hit_corners), a tie column left out of the OTA layout
+(lu_b), the array's shield track drawn one place too low (model_q) and a hit window one cycle short
+(logic_bench). The solver sets delta and alpha4 against the wiring of the drawn array and OTA1's
+tracking lag (doc/design-notes.md, Q of the extracted core and peak gain of the tone build-up).
+signoff/crossing.toml holds the model's peak gain at the two crossings of the ranges that bound OTA1's
+gain-bandwidth (row crossing_peak_gain: +0.16 dB at ff, 1.32 V, 125 C with wcs passives and -0.18 dB
+at ss, 1.08 V, -40 C with bcs passives). `signoff/pending` is empty.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make run` | the main job: prints the capacitor solution (`python3 -m ustab.solver`) and runs the chain bench at tt, which prints the first hit, the peak gain and the power |
-| `make test` | the tests: the Python tests, then the layout, its extraction, and `signoff run` of signoff/biquad.toml and signoff/ustab.toml, whole; `.ci/run` calls it |
+| `make run` | the main job: draws and extracts the core, prints the capacitor solution (`python3 -m ustab.solver`) and runs the chain bench at tt (about 13 minutes, with the elapsed time once a minute), which prints the first hit, the peak gain and the power |
+| `make test` | the tests: the Python tests, then the layout, its extraction, and `signoff run` of signoff/biquad.toml, signoff/ustab.toml and signoff/crossing.toml, whole; `.ci/run` calls it |
 
 `make layout` draws build/gds/biquad.gds, `make extract` extracts and reduces it, `make array` types
 out `ip/sc_array.sp` from the solver's capacitor table, and `make wiring` writes ustab/wiring_table.py

@@ -1034,3 +1034,14 @@ of the design's ratios alone, with neither the wiring nor OTA1's lag.
 every row read "not measured" and make exited 1 after 3 s. It now depends on `make extract` (layout,
 extraction and reduction), and prints the elapsed minutes once a minute while the chain runs, since
 signoff prints nothing until the bench ends.
+
+## Clear set again in the agreement run
+
+After OTA1's Miller capacitor was halved, the agreement bench at tt (signoff sim at b2d6ba2, 212
+CPU-seconds) stopped without a figure: the clear latch was set again at 412.56 us, 61 ns after a
+falling clk edge with rst_n high, in the run's last cycle. The latch can only be set by rst_n, so this is
+the step-size artefact that the chain met at loose truncation tolerances (section Run time after the
+OTA1 lag), here at the deck's trtol of 200. With trtol at ngspice's default the run read q_error_pct
++0.30% (q_transistor 49.40, 414 CPU-seconds), and at trtol 50 +0.28% (247 CPU-seconds), both with one
+clean release (scratch copies at 83de1ee). The deck now keeps the default, the setting under which no
+run of the chain or the ring-down has flipped the latch at tt.
