@@ -30,10 +30,12 @@ whole-circuit benches simulate.
 
 OTA1 now has half of OTA2's Miller capacitor (doc/design-notes.md, Peak gain at the crossings). The
 rows that this moves come from `signoff sim` runs after the change, one ngspice thread a run: chain,
-ringdown, reject, ota_loop, offset and agreement at b2d6ba2 and the model at 83de1ee. The comparator,
-trip, logic, flow, coupling and rule rows come from one `bash .ci/run` in a clean clone at f4c805e,
-before the change, which ended in SIGNOFF PASS for signoff/biquad.toml and signoff/ustab.toml. No whole
-`.ci/run` has been made since the change. `signoff run signoff/biquad.toml` passed at b2d6ba2, and
+ringdown and ota_loop at every corner, offset over the mismatch set and reject at tt at b2d6ba2, the
+model over the mismatch set at b2d6ba2 and at each corner at 83de1ee, and agreement at 83de1ee with the deck's truncation
+tolerance at ngspice's default. The comparator, trip, logic, flow, coupling and rule rows, and reject
+at ss_cold and ff_hot, come from one `bash .ci/run` in a clean clone at f4c805e, before the change,
+which ended in SIGNOFF PASS for signoff/biquad.toml and signoff/ustab.toml. No whole `.ci/run` has been
+made since the change. `signoff run signoff/biquad.toml` passed at b2d6ba2, and
 `signoff run signoff/crossing.toml` at 83de1ee. The whole-circuit benches (ringdown, chain, reject),
 offset, model and agreement simulate the extracted core (the reduced Magic netlist, capacitance only)
 with the bias, phase generator and comparator from their schematics, until those blocks are drawn.
@@ -47,7 +49,7 @@ ff_hot is ff, 1.32 V, 125 C with bcs passives. Mismatch is 30 fixed-seed samples
 | f0 error | within ±1.5% | +0.134% | +0.163% | +0.082% | | ringdown, extracted |
 | Q | 40 to 62 | 49.30 | 48.68 | 50.57 | | ringdown, extracted |
 | Q of the model | 40 to 62; 36 to 64 over mismatch | 49.55 | 48.67 | 50.36 | 46.27 to 53.79 | model, model |
-| model Q against transistor Q (ring-down Q of each, at tt) | within ±8% | +0.41% | | | | agreement, model and extracted |
+| model Q against transistor Q (ring-down Q of each, at tt) | within ±8% | +0.30% | | | | agreement, model and extracted |
 | out one cycle after the clear, supply ramp start | at most 10 mV | 0.33 mV | 0.24 mV | 0.64 mV | | ringdown, extracted |
 | ring against the charge equations | within ±1 dB | -0.07 dB | +0.00 dB | -0.11 dB | | ringdown, extracted |
 | ring-down fit residual | at most 2% | 0.06% | 0.06% | 0.04% | | ringdown, extracted |
@@ -121,6 +123,12 @@ in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on 
 | agreement | q_error_pct, at tt | 3.6 |
 | logic, logic_reset, flow | failures, unknown_outputs, route_violations, setup_slack_ns, hold_slack_ns, once with no corners | 0.00, 0.00, 1.1 |
 | faults | miller_bypass (ota_loop), array_shield_track (model), hit_window_short (logic) | 0.3, 0.2, 0.3; 0.2, 0.2, 0.2; 0.01 |
+
+After OTA1's change, single `signoff sim` runs (one thread each, at most three of this project's at
+once beside other work on the machine, user CPU from /usr/bin/time) read: chain 11.6, 10.5 and 10.6,
+ringdown 11.0, 10.7 and 10.7 (tt, ss_cold, ff_hot), reject 8.1 at tt, ota_loop 0.1 and 0.2 at
+ss_cold and ff_hot, model 0.25 at each corner and 7.4 with the 30 samples at tt, and agreement 6.9 at
+tt at ngspice's default truncation tolerance. The whole `.ci/run` has not been timed since the change.
 
 Each run is one thread, and no more runs than cores shared the machine, so the time from a run
 folder's first file to its last bounds the run's CPU time from above; the long runs read 0.1 to 0.3

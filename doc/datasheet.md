@@ -70,28 +70,32 @@ their schematics. Mismatch figures are over 30 fixed-seed samples at tt, as thre
 where a range is given for a transistor bench. The model takes each amplifier's gain, bandwidth,
 offset and swing, every capacitor and the couplings from runs of the extracted core at the same corner
 and sample, and the agreement row compares its Q with that of a short transistor ring-down of the
-extracted core at tt. Every figure comes from one whole run of `make test` at c6a993b (SIGNOFF PASS for
-both configurations); the whole runs at 6e56b08, fbf99fe and f4c805e printed the same figures.
+extracted core at tt. OTA1 has half of OTA2's Miller capacitor since b2d6ba2, and the rows that this
+moves come from `signoff sim` runs after the change (chain, ringdown and ota_loop at every corner,
+offset over the mismatch set and reject at tt at b2d6ba2, the model over the mismatch set at b2d6ba2
+and at each corner at 83de1ee, agreement at 83de1ee). The comparator and logic rows, and reject at
+ss_cold and ff_hot, come from the whole run of `make test` at c6a993b (SIGNOFF PASS for both
+configurations), which the whole runs at 6e56b08, fbf99fe and f4c805e repeated.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch | Run, source |
 |---|---|---|---|---|---|---|
-| f0 error | within ±1.5% | +0.139% | +0.165% | +0.069% | | ringdown, extracted |
-| Q | 40 to 62 | 49.24 | 48.27 | 50.82 | | ringdown, extracted |
-| Q of the model | 40 to 62 at each corner, 36 to 64 over mismatch | 49.60 | 48.68 | 50.57 | 46.30 to 53.88 | model, model |
-| model Q against transistor Q | within ±8% | +0.41% | | | | agreement, model and extracted |
-| peak gain of the tone build-up | within ±1 dB | +0.52 dB | +0.19 dB | +0.71 dB | | chain, extracted |
-| ring against the equations | within ±1 dB | -0.08 dB | -0.01 dB | -0.11 dB | | ringdown, extracted |
-| out one cycle after the clear, from a supply ramp | at most 10 mV | 0.33 mV | 0.24 mV | 0.63 mV | | ringdown, extracted |
-| first hit after the tone starts | at most 200 cycles | 124 | 125 | 124 | 105 to 145 | chain, extracted; mismatch from the model |
+| f0 error | within ±1.5% | +0.134% | +0.163% | +0.082% | | ringdown, extracted |
+| Q | 40 to 62 | 49.30 | 48.68 | 50.57 | | ringdown, extracted |
+| Q of the model | 40 to 62 at each corner, 36 to 64 over mismatch | 49.55 | 48.67 | 50.36 | 46.27 to 53.79 | model, model |
+| model Q against transistor Q | within ±8% | +0.30% | | | | agreement, model and extracted |
+| peak gain of the tone build-up | within ±1 dB | +0.18 dB | +0.01 dB | -0.00 dB | | chain, extracted |
+| ring against the equations | within ±1 dB | -0.07 dB | +0.00 dB | -0.11 dB | | ringdown, extracted |
+| out one cycle after the clear, from a supply ramp | at most 10 mV | 0.33 mV | 0.24 mV | 0.64 mV | | ringdown, extracted |
+| first hit after the tone starts | at most 200 cycles | 125 | 125 | 125 | 105 to 164 | chain, extracted; mismatch from the model |
 | hits with a quiet input after the clear | 0 | | | | 0 in every sample | model, model |
 | hits with a tone at f0/2, and in the 40 cycles after its release | 0 | 0, 0 | 0, 0 | 0, 0 | | reject, extracted |
-| attenuation at f0/2 (stretch) | at least 34 dB | 37.67 dB | 37.48 dB | 37.88 dB | | model, model |
+| attenuation at f0/2 (stretch) | at least 34 dB | 37.52 dB | 37.36 dB | 37.68 dB | | model, model |
 | tone start to detect, hits_needed 4 (printed) | | 147 | 147 | 147 | | model, model |
 | power, reference excluded | at most 15 uW at tt (stretch 8 uW) | 7.75 uW | 6.72 uW | 10.79 uW | | chain, extracted |
-| OTA phase margin, worst of six loops | at least 55 deg | 68.3 deg | 72.8 deg | 67.0 deg | | ota_loop, schematic |
+| OTA phase margin, worst of six loops | at least 55 deg | 68.4 deg | 72.9 deg | 67.0 deg | | ota_loop, schematic |
 | comparator resolve, 5 mV beyond the trip point | at most 1 us | 44.0 ns | 47.4 ns | 48.8 ns | | comparator, schematic |
 | comparator trip point | within ±4 mV | 0.36 mV | 0.11 mV | 0.44 mV | -2.95 to 3.41 mV | comparator and trip, schematic |
-| OTA1 and OTA2 offset in the core | within ±6.9 mV | | | | -3.74 to 3.84, -4.52 to 3.92 mV | offset, extracted |
+| OTA1 and OTA2 offset in the core | within ±6.9 mV | | | | -4.15 to 4.34, -4.52 to 3.92 mV | offset, extracted |
 | non-overlap gap | 20 to 150 ns | 47.9 ns | 59.3 ns | 45.3 ns | | comparator, schematic |
 | hit counter bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | | | | logic, logic_reset, RTL |
 | hit counter flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 747.4 ns, 0.112 ns | | | | flow, routed layout at the slow and fast Liberty corners |

@@ -1043,5 +1043,15 @@ falling clk edge with rst_n high, in the run's last cycle. The latch can only be
 the step-size artefact that the chain met at loose truncation tolerances (section Run time after the
 OTA1 lag), here at the deck's trtol of 200. With trtol at ngspice's default the run read q_error_pct
 +0.30% (q_transistor 49.40, 414 CPU-seconds), and at trtol 50 +0.28% (247 CPU-seconds), both with one
-clean release (scratch copies at 83de1ee). The deck now keeps the default, the setting under which no
-run of the chain or the ring-down has flipped the latch at tt.
+clean release (scratch copies at 83de1ee). The deck now keeps the default, as the chain and the
+ring-down do.
+
+## Characterisation's operating point over the mismatch set at ss_cold
+
+`signoff sim ... model --corner ss_cold` without --samples 0 also runs the 30 mismatch samples at
+ss_cold, which CI does not (its mismatch rows are judged at tt). At b2d6ba2, 6 of the 30 samples
+stopped because gmin and source stepping found no operating point for the loop cases, and at 83de1ee,
+with the precharged comparator nodes set, 4 of them did (samples 6, 7, 15 and 23; 482 CPU-seconds).
+Every nominal corner and every sample at tt converges. The operating point of the four loop cases at
+ss_cold is still fragile, and a mismatch run at ss_cold would need a start that does not rely on gmin
+or source stepping, which has not been built.
