@@ -53,6 +53,9 @@ def test_table_is_python_with_the_wiring(capsys):
     assert namespace["WIRING_FF"]["alpha5"] == pytest.approx(0.75)
     assert namespace["WIRING_FF"]["C_A"] == pytest.approx(1.6)
     assert namespace["DRIVEN_FF"]["alpha4_l_sum2"] == pytest.approx(2.0)
+    # the design point of the array that the table belongs to
+    assert (namespace["DESIGN_Q"], namespace["DESIGN_RATIO"], namespace["DESIGN_GAIN_DB"]) == (50.0, 20.0, 0.0)
+    assert namespace["DESIGN_UNIT_FF"] == solver.UNIT_FF
 
 
 def test_wider_positive_feedback_raises_q():
