@@ -28,14 +28,14 @@ whole-circuit benches simulate.
 
 ## Results
 
-OTA1 now has half of OTA2's Miller capacitor (doc/design-notes.md, Peak gain at the crossings). The
-rows that this moves come from `signoff sim` runs after the change, one ngspice thread a run: chain,
-ringdown and ota_loop at every corner, offset over the mismatch set and reject at tt at b2d6ba2, the
-model over the mismatch set at b2d6ba2 and at each corner at 83de1ee, and agreement at 83de1ee with the deck's truncation
-tolerance at ngspice's default. The comparator, trip, logic, flow, coupling and rule rows, and reject
-at ss_cold and ff_hot, come from one `bash .ci/run` in a clean clone at f4c805e, before the change,
-which ended in SIGNOFF PASS for signoff/biquad.toml and signoff/ustab.toml. No whole `.ci/run` has been
-made since the change. `signoff run signoff/biquad.toml` passed at b2d6ba2, and
+OTA1 now has half of OTA2's Miller capacitor (doc/design-notes.md, Peak gain at the crossings). The rows
+that this moves come from `signoff sim` runs after the change, one ngspice thread a run: chain, ringdown
+and ota_loop at every corner, offset over the mismatch set and reject at tt at b2d6ba2, reject at
+ss_cold and ff_hot and the model at each corner at 83de1ee, the model over the mismatch set at b2d6ba2,
+and agreement at 83de1ee with the deck's truncation tolerance at ngspice's default. The comparator,
+trip, logic, flow, coupling and rule rows come from one `bash .ci/run` in a clean clone at f4c805e,
+before the change, which ended in SIGNOFF PASS for signoff/biquad.toml and signoff/ustab.toml. No whole
+`.ci/run` has been made since the change. `signoff run signoff/biquad.toml` passed at b2d6ba2, and
 `signoff run signoff/crossing.toml` at 83de1ee. The whole-circuit benches (ringdown, chain, reject),
 offset, model and agreement simulate the extracted core (the reduced Magic netlist, capacitance only)
 with the bias, phase generator and comparator from their schematics, until those blocks are drawn.
@@ -57,7 +57,7 @@ ff_hot is ff, 1.32 V, 125 C with bcs passives. Mismatch is 30 fixed-seed samples
 | first hit after the tone starts | at most 200 cycles | 125 | 125 | 125 | 105 to 164 (model) | chain, extracted |
 | first hit after the tone starts, model | at most 200 cycles | 125 | 125 | 125 | | model, model |
 | hits with a quiet input after the clear | 0 | | | | 0 in every sample | model, model |
-| hits with a tone at f0/2, and at its release | 0 | 0, 0 | 0, 0 (f4c805e) | 0, 0 (f4c805e) | | reject, extracted |
+| hits with a tone at f0/2, and at its release | 0 | 0, 0 | 0, 0 | 0, 0 | | reject, extracted |
 | attenuation at f0/2 (stretch) | at least 34 dB | 37.52 dB | 37.36 dB | 37.68 dB | | model, model |
 | tone start to detect, hits_needed 4 (printed) | | 147 | 147 | 147 | | model, model |
 | power (stated at tt) | at most 15 uW, stretch 8 uW | 7.75 uW | | | | chain, extracted |
@@ -127,7 +127,8 @@ in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on 
 After OTA1's change, single `signoff sim` runs (one thread each, at most three of this project's at
 once beside other work on the machine, user CPU from /usr/bin/time) read: chain 11.6, 10.5 and 10.6,
 ringdown 11.0, 10.7 and 10.7 (tt, ss_cold, ff_hot), reject 8.1 at tt, ota_loop 0.1 and 0.2 at
-ss_cold and ff_hot, model 0.25 at each corner and 7.4 with the 30 samples at tt, and agreement 6.9 at
+ss_cold and ff_hot, reject 7.5 and 7.9 at ss_cold and ff_hot, model 0.25 at each corner and 7.4 with
+the 30 samples at tt, and agreement 6.9 at
 tt at ngspice's default truncation tolerance. The whole `.ci/run` has not been timed since the change.
 
 Each run is one thread, and no more runs than cores shared the machine, so the time from a run

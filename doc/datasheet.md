@@ -72,9 +72,9 @@ offset and swing, every capacitor and the couplings from runs of the extracted c
 and sample, and the agreement row compares its Q with that of a short transistor ring-down of the
 extracted core at tt. OTA1 has half of OTA2's Miller capacitor since b2d6ba2, and the rows that this
 moves come from `signoff sim` runs after the change (chain, ringdown and ota_loop at every corner,
-offset over the mismatch set and reject at tt at b2d6ba2, the model over the mismatch set at b2d6ba2
-and at each corner at 83de1ee, agreement at 83de1ee). The comparator and logic rows, and reject at
-ss_cold and ff_hot, come from the whole run of `make test` at c6a993b (SIGNOFF PASS for both
+offset over the mismatch set and reject at tt at b2d6ba2, the model over the mismatch set at b2d6ba2,
+and reject at ss_cold and ff_hot, the model at each corner and agreement at 83de1ee). The comparator
+and logic rows come from the whole run of `make test` at c6a993b (SIGNOFF PASS for both
 configurations), which the whole runs at 6e56b08, fbf99fe and f4c805e repeated.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch | Run, source |

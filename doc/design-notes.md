@@ -983,15 +983,14 @@ centring the build-up would have left the steady tone's peak near -1.1 dB at ss_
 
 Fix. OTA1 takes its own cell, ota1, with half of ota's Miller capacitor (25 um x 13 um, 0.5 pF), and
 OTA2 keeps ota. In ota_loop at b2d6ba2 OTA1's gain-bandwidth reads 4.13 MHz at tt and spans 3.03 MHz
-(ff_hot_slowpassives) to 5.46 MHz (ss_cold_fastpassives) over the corners and crossings, so the lag
-and its spread halve. OTA1's loops in both phases keep at least 79.3 deg, and the worst loop of the bench is
-still OTA2's with the extra load. The layout draws ota1 from the same script with the shorter
-capacitor and its pins where ota's are. The solver now sets alpha4 at the middle of OTA1's lag over
-that range (OTA1_GBW_RANGE_HZ, 3.90 MHz), which moved alpha4's trim from 1.665 x 1.66 um to
-1.75 x 1.75 um. A second `make wiring` moved no trim, wired_q reads 50.028, and `signoff run
-signoff/biquad.toml` passed drc, lvs, pex and its rows (18 CPU-seconds with the faults). The chain's
-reference network carries the same design lag, so gain_db measures the build-up against a network of
-exactly 0 dB peak gain.
+(ff_hot_slowpassives) to 5.46 MHz (ss_cold_fastpassives) over the corners and crossings, so the lag and
+its spread halve. OTA1's loops in both phases keep at least 79.3 deg, and the worst loop of the bench is
+still OTA2's with the extra load. The layout draws ota1 from the same script with the shorter capacitor
+and its pins where ota's are. The solver now sets alpha4 at the middle of OTA1's lag over that range
+(OTA1_GBW_RANGE_HZ, 3.90 MHz), which moved alpha4's trim from 1.665 x 1.66 um to 1.75 x 1.75 um. A
+second `make wiring` moved no trim, wired_q reads 50.028, and `signoff run signoff/biquad.toml` passed
+drc, lvs, pex and its rows (18 CPU-seconds with the faults). The chain's reference network carries the
+same design lag, so gain_db measures the build-up against a network of exactly 0 dB peak gain.
 
 The chain on the extracted core (signoff sim at b2d6ba2, one thread a run) now reads gain_db +0.18,
 +0.01 and -0.00 dB at tt, ss_cold and ff_hot (696, 631 and 637 CPU-seconds) and +0.05, +0.27, -0.06 and
