@@ -983,15 +983,14 @@ centring the build-up would have left the steady tone's peak near -1.1 dB at ss_
 
 Fix. OTA1 takes its own cell, ota1, with half of ota's Miller capacitor (25 um x 13 um, 0.5 pF), and
 OTA2 keeps ota. In ota_loop at b2d6ba2 OTA1's gain-bandwidth reads 4.13 MHz at tt and spans 3.03 MHz
-(ff_hot_slowpassives) to 5.46 MHz (ss_cold_fastpassives) over the corners and crossings, so the lag
-and its spread halve. OTA1's four loops keep at least 79.3 deg, and the worst loop of the bench is
-still OTA2's with the extra load. The layout draws ota1 from the same script with the shorter
-capacitor and its pins where ota's are. The solver now sets alpha4 at the middle of OTA1's lag over
-that range (OTA1_GBW_RANGE_HZ, 3.90 MHz), which moved alpha4's trim from 1.665 x 1.66 um to
-1.75 x 1.75 um. A second `make wiring` moved no trim, wired_q reads 50.028, and `signoff run
-signoff/biquad.toml` passed drc, lvs, pex and its rows (18 CPU-seconds with the faults). The chain's
-reference network carries the same design lag, so gain_db measures the build-up against a network of
-exactly 0 dB peak gain.
+(ff_hot_slowpassives) to 5.46 MHz (ss_cold_fastpassives) over the corners and crossings, so the lag and
+its spread halve. OTA1's loops in both phases keep at least 79.3 deg, and the worst loop of the bench is
+still OTA2's with the extra load. The layout draws ota1 from the same script with the shorter capacitor
+and its pins where ota's are. The solver now sets alpha4 at the middle of OTA1's lag over that range
+(OTA1_GBW_RANGE_HZ, 3.90 MHz), which moved alpha4's trim from 1.665 x 1.66 um to 1.75 x 1.75 um. A
+second `make wiring` moved no trim, wired_q reads 50.028, and `signoff run signoff/biquad.toml` passed
+drc, lvs, pex and its rows (18 CPU-seconds with the faults). The chain's reference network carries the
+same design lag, so gain_db measures the build-up against a network of exactly 0 dB peak gain.
 
 The chain on the extracted core (signoff sim at b2d6ba2, one thread a run) now reads gain_db +0.18,
 +0.01 and -0.00 dB at tt, ss_cold and ff_hot (696, 631 and 637 CPU-seconds) and +0.05, +0.27, -0.06 and
@@ -1034,3 +1033,24 @@ of the design's ratios alone, with neither the wiring nor OTA1's lag.
 every row read "not measured" and make exited 1 after 3 s. It now depends on `make extract` (layout,
 extraction and reduction), and prints the elapsed minutes once a minute while the chain runs, since
 signoff prints nothing until the bench ends.
+
+## Clear set again in the agreement run
+
+After OTA1's Miller capacitor was halved, the agreement bench at tt (signoff sim at b2d6ba2, 212
+CPU-seconds) stopped without a figure: the clear latch was set again at 412.56 us, 61 ns after a
+falling clk edge with rst_n high, in the run's last cycle. The latch can only be set by rst_n, so this is
+the step-size artefact that the chain met at loose truncation tolerances (section Run time after the
+OTA1 lag), here at the deck's trtol of 200. With trtol at ngspice's default the run read q_error_pct
++0.30% (q_transistor 49.40, 414 CPU-seconds), and at trtol 50 +0.28% (247 CPU-seconds), both with one
+clean release (scratch copies at 83de1ee). The deck now keeps the default, as the chain and the
+ring-down do.
+
+## Characterisation's operating point over the mismatch set at ss_cold
+
+`signoff sim ... model --corner ss_cold` without --samples 0 also runs the 30 mismatch samples at
+ss_cold, which CI does not (its mismatch rows are judged at tt). At b2d6ba2, 6 of the 30 samples
+stopped because gmin and source stepping found no operating point for the loop cases, and at 83de1ee,
+with the precharged comparator nodes set, 4 of them did (samples 6, 7, 15 and 23; 482 CPU-seconds).
+Every nominal corner and every sample at tt converges. The operating point of the four loop cases at
+ss_cold is still fragile, and a mismatch run at ss_cold would need a start that does not rely on gmin
+or source stepping, which has not been built.
