@@ -8,8 +8,8 @@ Ustab4 cascade after a short burst, for the second section's poles and the compa
 
 * the supplies start at their full value with rst_n low, and the clear opens at 1.5 periods; the
 * burst starts and ends in the middle of ph1, on zero crossings of the tone
-* vth sits 5 mV above vcm. mid passes it in the burst's first f0 period, and out's peaks only from
-* about 85 cycles after the burst starts, after the 80 cycles that the identification reads.
+* vth sits 5 mV above vcm. mid passes it in the burst's first f0 period, and out's peaks only after
+* the cycles that the identification reads, so that a comparator on mid stops the run early.
 .param period=5u burst=0.3 threshold=0.005 release_request={0.75*period} burst_start={1.75*period}
 + burst_stop={41.75*period} stop={200*period}
 

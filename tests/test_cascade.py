@@ -286,7 +286,7 @@ def test_cascade_deck_and_code_take_the_same_timing():
     assert periods["burst_stop"] - periods["burst_start"] == pytest.approx(cascade.BURST_CYCLES * T)
     assert float(values["burst"]) == 0.3 and float(values["threshold"]) == 0.005
     assert periods["stop"] == pytest.approx(finish)
-    assert finish > cascade.BURST_START_S + (cascade.IDENTIFY_CYCLES + 2) * T
+    assert finish > cascade.BURST_START_S + (cascade.IDENTIFY_END_CYCLES + 2) * T
 
 
 def test_tone_deck_runs_long_enough_for_its_power_window():

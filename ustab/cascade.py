@@ -35,8 +35,12 @@ F0_HZ = FS_HZ / 20
 RELEASE_S = 1.5 * PERIOD_S
 BURST_START_S = 1.75 * PERIOD_S
 BURST_CYCLES = 40
-# the fit reads the burst and the 40 cycles after it, and the power the same 80 cycles
-IDENTIFY_CYCLES = BURST_CYCLES + 40
+# The fit reads from the 10th cycle of the burst to the 60th after it. On the record of the bench at
+# tt the first cycles after the release misfit the second-order network, and a fit over the burst and
+# 40 cycles after it read Q 46.0 where cycles 5 to 100, 10 to 100 and 20 to 100 read 49.3, 49.5 and 50.0.
+IDENTIFY_SKIP_CYCLES = 10
+IDENTIFY_CYCLES = 90
+IDENTIFY_END_CYCLES = IDENTIFY_SKIP_CYCLES + IDENTIFY_CYCLES
 POWER_CYCLES = 80
 
 # mid is read this long before the rising clk edge, where the second section samples it, and out and
@@ -295,9 +299,9 @@ def figures(waves, vdd):
     result, missing = {}, []
     held = (time[-1] - BURST_START_S) / PERIOD_S
 
-    samples = section_samples(waves, vdd, BURST_START_S, IDENTIFY_CYCLES)
+    samples = section_samples(waves, vdd, BURST_START_S + IDENTIFY_SKIP_CYCLES * PERIOD_S, IDENTIFY_CYCLES)
     if samples is None:
-        missing.append(f"the record ends {held:.1f} cycles after the burst starts, before the {IDENTIFY_CYCLES} "
+        missing.append(f"the record ends {held:.1f} cycles after the burst starts, before the {IDENTIFY_END_CYCLES} "
                        f"that the fit reads, so f0_error_pct, q, gain_db and fit_residual_pct have no value")
     else:
         section = identify(*samples)
