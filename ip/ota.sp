@@ -67,12 +67,12 @@ xmtb tail vbn tail_x vss sg13_lv_nmos w=40u l=0.5u ng=2
 xmsa sink_x vbn vss vss sg13_lv_nmos w=8u l=4u ng=4
 xmsb out vbn sink_x vss sg13_lv_nmos w=80u l=0.5u ng=4
 
-* miller compensation, half of ota's
-* 0.5 pF puts the gain-bandwidth at 3.0 to 5.5 MHz over the corners and crossings. OTA1 tracks vin
+* miller compensation, a quarter of ota's
+* 0.25 pF puts the gain-bandwidth at 5.2 to 8.9 MHz over the corners and crossings. OTA1 tracks vin
 * through the unswitched alpha6, and its lag raises the peak gain by about 1.4 dB for each percent of
-* 1/(wu T), so halving the lag halves the spread of the peak gain. Both loops of OTA1 keep at least
-* 79 degrees of margin in ota_loop.
-xcc first comp cap_cmim w=25u l=13u
+* 1/(wu T), so the smaller capacitor narrows the peak gain's spread. The second stage's pole (some
+* 0.25 pF on the 32 um gate) now costs margin, which is 68 degrees at worst in ota_loop.
+xcc first comp cap_cmim w=25u l=6.6u
 xrz comp out vss rsil w=0.5u l=1750u b=0
 
 .ends ota1

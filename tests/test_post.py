@@ -302,10 +302,10 @@ def test_trajectory_reads_the_slope_only_through_the_lag():
     lagged = post.realised_alphas()
     plain = {name: value for name, value in lagged.items() if name != solver.LAG_NAME}
     assert np.array_equal(measure.biquad_trajectory(plain, vin, rates)["out"], measure.biquad_trajectory(plain, vin)["out"])
-    # with the lag the build-up is larger, by about the fifth that the gain coefficient gains
+    # with the lag the build-up is larger, by about the twelfth that the gain coefficient gains
     grown = measure.biquad_trajectory(lagged, vin, rates)["out"]
     still = measure.biquad_trajectory(lagged, vin)["out"]
-    assert 1.1 < np.max(np.abs(grown[-20:])) / np.max(np.abs(still[-20:])) < 1.5
+    assert 1.04 < np.max(np.abs(grown[-20:])) / np.max(np.abs(still[-20:])) < 1.14
     with pytest.raises(ValueError, match="slope"):
         measure.biquad_trajectory(lagged, vin, rates[:-1])
     with pytest.raises(ValueError, match="slope"):

@@ -298,11 +298,18 @@ def test_alpha4_set_against_the_lag():
     table = solver.capacitor_table(33.0, wiring=WIRING)
     entries = {entry.name: entry for entry in table}
     values = {name: entry.value_ff for name, entry in entries.items()}
-    lagged = solver.response(solver.wired_alphas(values, WIRING, solver.OTA1_LAG))
-    assert lagged.peak_gain_db == pytest.approx(0, abs=0.1)
-    assert lagged.q == pytest.approx(50, rel=0.005)
+    assert solver.ALPHA4_LAG == pytest.approx(solver.OTA1_LAG / 2)
+    half = solver.response(solver.wired_alphas(values, WIRING, solver.ALPHA4_LAG))
+    assert half.peak_gain_db == pytest.approx(0, abs=0.1)
+    assert half.q == pytest.approx(50, rel=0.005)
+    # the circuit's own lag and a held input sit about equally above and below 0 dB
+    lagged = solver.response(solver.wired_alphas(values, WIRING, solver.OTA1_LAG)).peak_gain_db
+    held = solver.response(solver.wired_alphas(values, WIRING)).peak_gain_db
+    assert 0.15 < lagged < 0.6
+    assert -0.6 < held < -0.15
+    assert lagged + held == pytest.approx(2 * half.peak_gain_db, abs=0.05)
     # the lag raises the gain coefficient, so alpha4 comes down; nothing else moves
-    assert entries["alpha4"].value_ff < without["alpha4"].value_ff - 0.2
+    assert entries["alpha4"].value_ff < without["alpha4"].value_ff - 0.1
     for name in ("C_A", "alpha1", "alpha6", "C_B", "alpha23", "alpha5", "delta"):
         assert entries[name].value_ff == without[name].value_ff
 
@@ -345,10 +352,10 @@ def test_cli_at_another_design_point_leaves_the_wiring_out():
     result = run_solver("--q", "30", "--ratio", "40")
     assert result.returncode == 0, result.stderr
     assert "not to Q 30, fs/f0 40" in result.stdout
-    assert "with both" not in result.stdout
+    assert "with the wiring" not in result.stdout
     realised = result.stdout.split("drawn capacitors alone")[1].splitlines()[1]
     assert "fs/39.99" in realised or "fs/40.00" in realised
-    assert "with both: Q 50.0" in run_solver().stdout
+    assert "with the wiring and OTA1's lag: Q 50.0" in run_solver().stdout
 
 
 def test_wiring_table_without_a_design_point_fails(monkeypatch):

@@ -51,12 +51,15 @@ DRIVEN_NAMES = ("alpha23_l_sum2", "alpha4_l_sum2", "alpha5_l_sum2")
 # a1 / (wu T), about 0.8%, and the gain coefficient alpha4 - alpha3 alpha6, a twentieth of alpha4, rises
 # by an eighth. A kick whose edges sit inside ph1 has no slope at the end of ph2 and does not see it.
 # OTA1_LAG is 1 / (wu T), in clock periods. OTA1's gain-bandwidth in its place in the core (gbw_ota1_hz
-# of ota_loop, schematic OTA1 with its 0.5 pF Miller capacitor) spans 3.03 MHz (ff, 1.32 V, 125 C, wcs)
-# to 5.46 MHz (ss, 1.08 V, -40 C, bcs) over the corners and crossings, with 4.13 MHz at tt. alpha4 is
-# set at the middle of the lag over that range, so the peak gain moves by as much either way.
+# of ota_loop, schematic OTA1 with its 0.25 pF Miller capacitor) spans 5.20 MHz (ff, 1.32 V, 125 C, wcs)
+# to 8.90 MHz (ss, 1.08 V, -40 C, bcs) over the corners and crossings, with 6.92 MHz at tt. OTA1_LAG is
+# the middle of the lag over that range, which the circuit's own network carries.
 LAG_NAME = "ota1_lag"
-OTA1_GBW_RANGE_HZ = (3.03e6, 5.46e6)
+OTA1_GBW_RANGE_HZ = (5.20e6, 8.90e6)
 OTA1_LAG = sum(FS_HZ / (2 * math.pi * gbw) for gbw in OTA1_GBW_RANGE_HZ) / 2
+# alpha4 is set against half of that lag. ustab4's second section reads mid held through ph2 and sees
+# no lag, so ustab's peak gain and that section's sit about equally above and below 0 dB.
+ALPHA4_LAG = OTA1_LAG / 2
 OTA1_GBW_HZ = FS_HZ / (2 * math.pi * OTA1_LAG)
 
 
@@ -575,7 +578,7 @@ def capacitor_table(unit_ff=UNIT_FF, alphas=None, smallest_units=None, wiring="e
     the design, and then alpha4 so that it has the design's peak gain: the drawn array's driven
     plates couple to sum2 and take damping away (see DRIVEN_NAMES), delta is the one capacitor that
     sets the damping, and the larger delta also takes from the gain coefficient alpha4 - alpha3 alpha6.
-    alpha4 is set with OTA1's lag in the network (lag, OTA1_LAG by default), which makes alpha6 act
+    alpha4 is set with a lag of OTA1 in the network (lag, ALPHA4_LAG by default), which makes alpha6 act
     smaller on a moving vin and raises the gain coefficient; the lag leaves the poles where they are.
     wiring = "extracted" takes the table of the last extraction (extracted_wiring), and raises
     WiringMismatch for any design point but the drawn array's; None draws the design's ratios alone,
@@ -619,7 +622,7 @@ def capacitor_table(unit_ff=UNIT_FF, alphas=None, smallest_units=None, wiring="e
         targets["delta"] = _delta_against_wiring(drawn, wiring, designed.q)
         drawn["delta"] = targets["delta"]
         targets["alpha4"] = _alpha4_against_wiring(drawn, wiring, designed.peak_gain_db,
-                                                   OTA1_LAG if lag is None else lag)
+                                                   ALPHA4_LAG if lag is None else lag)
         shapes["alpha4"] = _realise(targets["alpha4"], unit_value)
     shapes["delta"] = _realise(targets["delta"], unit_value, units=0)
 
@@ -712,12 +715,14 @@ def report(q, ratio, gain_db, unit_ff, ks_db):
 
     if wired:
         values = {entry.name: entry.value_ff for entry in table}
-        network = response(wired_alphas(values, extracted_wiring(), OTA1_LAG))
-        lines += ["", "delta and alpha4 are set against the wiring of the drawn array (ustab/wiring_table.py)",
-                  f"and OTA1's lag of {OTA1_LAG:.5f} periods ({OTA1_GBW_HZ / 1e6:.2f} MHz gain-bandwidth, the middle of "
-                  f"{OTA1_GBW_RANGE_HZ[0] / 1e6:.2f} to {OTA1_GBW_RANGE_HZ[1] / 1e6:.2f} MHz)",
-                  f"  with both: Q {network.q:.3f}, f0 {network.f0_hz:.2f} Hz (fs/{FS_HZ / network.f0_hz:.4f}), "
-                  f"peak {network.peak_gain_db:+.3f} dB"]
+        lagging = response(wired_alphas(values, extracted_wiring(), OTA1_LAG))
+        held = response(wired_alphas(values, extracted_wiring()))
+        lines += ["", "delta and alpha4 are set against the wiring of the drawn array (ustab/wiring_table.py),",
+                  f"alpha4 with half of OTA1's lag of {OTA1_LAG:.5f} periods ({OTA1_GBW_HZ / 1e6:.2f} MHz gain-bandwidth, "
+                  f"the middle of {OTA1_GBW_RANGE_HZ[0] / 1e6:.2f} to {OTA1_GBW_RANGE_HZ[1] / 1e6:.2f} MHz)",
+                  f"  with the wiring and OTA1's lag: Q {lagging.q:.3f}, f0 {lagging.f0_hz:.2f} Hz "
+                  f"(fs/{FS_HZ / lagging.f0_hz:.4f}), peak {lagging.peak_gain_db:+.3f} dB",
+                  f"  with the wiring and no lag (ustab4's second section): peak {held.peak_gain_db:+.3f} dB"]
     lines += ["", "realised network, drawn capacitors alone"]
     for label, area in (("typical", AREA_FF_PER_UM2), ("area -10%", 0.9 * AREA_FF_PER_UM2),
                         ("area +10%", 1.1 * AREA_FF_PER_UM2)):

@@ -9,14 +9,14 @@ WIRING_FF = {
     "C_A": 5.5174,
     "alpha1": 5.2380,
     "alpha6": 5.1139,
-    "C_B": 23.3382,
-    "alpha23": 2.1274,
-    "alpha4": 2.1014,
+    "C_B": 23.3383,
+    "alpha23": 2.1275,
+    "alpha4": 2.1030,
     "alpha5": 1.8523,
 }
 # driven plate to sum2, in fF (solver.DRIVEN_NAMES)
 DRIVEN_FF = {
     "alpha23_l_sum2": 1.0344,
-    "alpha4_l_sum2": 1.0281,
+    "alpha4_l_sum2": 1.0286,
     "alpha5_l_sum2": 1.0510,
 }
