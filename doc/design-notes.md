@@ -1034,3 +1034,41 @@ of the design's ratios alone, with neither the wiring nor OTA1's lag.
 every row read "not measured" and make exited 1 after 3 s. It now depends on `make extract` (layout,
 extraction and reduction), and prints the elapsed minutes once a minute while the chain runs, since
 signoff prints nothing until the bench ends.
+
+## Peak gain of ustab4's second section
+
+ustab4 runs the drawn core twice. Section 1 tracks vin through the unswitched alpha6 and sees OTA1's
+lag, while section 2 samples mid, which section 1 holds through ph2, so its OTA1 tracks a still input
+and sees no lag. With alpha4 set against OTA1's whole lag, section 2 therefore sat low. Before the
+OTA1 change (OTA1 at 1 pF, alpha4 set for a lag of 1.45%) the cascade bench on the extracted cores
+read the second section's peak gain from mid to out at -2.98 dB at tt (-3.14 dB at ss_cold, -2.23 dB
+at ff_hot), against +-1 dB for cascade_gain, and the model of ustab4 read -2.4 dB for section 2 and
++0.14 dB for section 1 at tt. Both fall by about 2 dB for each percent of lag that alpha4 is set for.
+
+Fix. OTA1's Miller capacitor is cut to 0.25 pF (25 um x 6.6 um), and alpha4 is set against half of
+OTA1's lag (solver.ALPHA4_LAG), so that a lagging section and a held one sit about equally above and
+below 0 dB. ota_loop on the schematic (scratch copies of the design, build/c035 and build/c025) read
+OTA1's worst margin over tt, ss_cold, ff_hot and the four crossings as 74.8 deg at 0.35 pF and 68.4 deg
+at 0.25 pF (ota1_ph1 at ff_hot in both), so the smaller capacitor keeps 65 deg with room. At 0.25 pF
+gbw_ota1_hz reads 6.92 MHz at tt and spans 5.20 MHz (ff_hot_slowpassives) to 8.90 MHz
+(ss_cold_fastpassives), and OTA1_LAG falls from 0.82% to 0.49% of a period. The worst loop of the
+bench is still OTA2's cascade case at 65.9 deg. alpha4's trim grew from 1.75 x 1.75 um to 1.82 x 1.82
+um, and a second `make wiring` moved no trim. The solver's network of the drawn array reads +0.33 dB
+with OTA1's lag and -0.31 dB with none. post.realised_alphas keeps OTA1_LAG, so peak_gain and
+ring_gain still compare the circuit with a network of its own lag.
+
+After the change (signoff sim, run folders under build/v, extracted core) wired_q reads 50.03 and
+signoff/biquad.toml ends in SIGNOFF PASS. The chain reads gain_db +0.07, -0.03 and -0.20 dB at tt,
+ss_cold and ff_hot, with the first hit at cycle 125 and 7.75, 6.72 and 10.79 uW. The ringdown at tt
+reads Q 49.53, f0 error +0.14% and ring_gain -0.05 dB. The model at tt reads a steady peak gain of
++0.25 dB, and crossing_peak_gain reads +0.29 and +0.27 dB at ff_hot_slowpassives and
+ss_cold_fastpassives. The model of ustab4 at tt reads -0.15 dB from vin to out, of which section 1
+has +0.27 dB and section 2 -0.42 dB (read from the sweep records of the run).
+
+The cascade bench at tt reads the second section at -1.23 dB with Q 45.2, so cascade_gain is still
+missed there, while the model reads that section's Q at 49.55. The bench's gain follows the Q that
+its fit identifies, and a fit of the same record from the 5th or the 10th cycle of the burst (a
+scratch copy of the post-processing) read Q 46.2 and -1.05 dB. The record now ends 87 cycles after
+the burst starts, because out passes the trip point sooner. The cascade bench at ss_cold stopped at
+273 us with a time step too small at iref, as the ringdown and reject did with trtol 50 (section Time
+step too small at iref), and gave no figure.
