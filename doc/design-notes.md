@@ -1071,4 +1071,8 @@ its fit identifies, and a fit of the same record from the 5th or the 10th cycle 
 scratch copy of the post-processing) read Q 46.2 and -1.05 dB. The record now ends 87 cycles after
 the burst starts, because out passes the trip point sooner. The cascade bench at ss_cold stopped at
 273 us with a time step too small at iref, as the ringdown and reject did with trtol 50 (section Time
-step too small at iref), and gave no figure.
+step too small at iref), and gave no figure. Copies of the two run decks at ngspice's own truncation
+bound, with nothing else changed, ran through and read -0.81 dB with Q 47.8 at tt and -1.21 dB with
+Q 45.5 at ss_cold (build/v/diag_trtol_tt and build/v/diag_trtol_ss_cold, 13.7 and 12.8 CPU-minutes).
+The second section's gain on transistors is thus known only to within the scatter of the fitted Q,
+and cascade_gain stays open at -1.21 to -1.23 dB.
