@@ -1075,4 +1075,4 @@ step too small at iref), and gave no figure. Copies of the two run decks at ngsp
 bound, with nothing else changed, ran through and read -0.81 dB with Q 47.8 at tt and -1.21 dB with
 Q 45.5 at ss_cold (build/v/diag_trtol_tt and build/v/diag_trtol_ss_cold, 13.7 and 12.8 CPU-minutes).
 The second section's gain on transistors is thus known only to within the scatter of the fitted Q,
-and cascade_gain stays open at -1.21 to -1.23 dB.
+and cascade_gain stays open, at -1.23 dB at tt in the bench as it stands.
