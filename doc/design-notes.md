@@ -1049,7 +1049,8 @@ Fix. OTA1's Miller capacitor is cut to 0.25 pF (25 um x 6.6 um), and alpha4 is s
 OTA1's lag (solver.ALPHA4_LAG), so that a lagging section and a held one sit about equally above and
 below 0 dB. ota_loop on the schematic (scratch copies of the design, build/c035 and build/c025) read
 OTA1's worst margin over tt, ss_cold, ff_hot and the four crossings as 74.8 deg at 0.35 pF and 68.4 deg
-at 0.25 pF (ota1_ph1 at ff_hot in both), so the smaller capacitor keeps 65 deg with room. At 0.25 pF
+at 0.25 pF (ota1_ph1 at ff_hot in both), so the smaller capacitor keeps 65 deg with room, and a run
+of the committed design (build/v/ota_loop and build/v/ota_loop_crossings) read the same. At 0.25 pF
 gbw_ota1_hz reads 6.92 MHz at tt and spans 5.20 MHz (ff_hot_slowpassives) to 8.90 MHz
 (ss_cold_fastpassives), and OTA1_LAG falls from 0.82% to 0.49% of a period. The worst loop of the
 bench is still OTA2's cascade case at 65.9 deg. alpha4's trim grew from 1.75 x 1.75 um to 1.82 x 1.82
