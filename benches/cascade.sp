@@ -1,17 +1,19 @@
 Ustab4 cascade after a short burst, for the second section's poles and the comparator on out
 .include ../ip/ustab4.sp
 
-* out's samples are a few mV, and reltol sets how well the fit reads them. At ss_cold 2.5e-6, 1.25e-6
-* and 6.25e-7 read f0 +0.26%, +0.17% and +0.16%, and Q 43.2, 45.9 and 43.7, so f0 holds from 1.25e-6
-* on while Q scatters by about 3% with the fit.
-.options reltol=1.25e-6 vntol=1.25e-8 trtol=200
+* out's samples are a few mV, and reltol sets how well the fit reads them. trtol 200 stopped the run at
+* ss_cold with a time step too small at iref once OTA1 had its 0.25 pF Miller capacitor; trtol 50
+* read the fit as ngspice's own bound does (Q 49.3 against 48.9 at tt) in 0.64 of its CPU time.
+.options reltol=1.25e-6 vntol=1.25e-8 trtol=50
 
 * the supplies start at their full value with rst_n low, and the clear opens at 1.5 periods; the
 * burst starts and ends in the middle of ph1, on zero crossings of the tone
-* vth sits 5 mV above vcm. mid passes it in the burst's first f0 period, and out's peaks only after
-* the cycles that the identification reads, so that a comparator on mid stops the run early.
+* vth sits 5 mV above vcm. mid passes it in the burst's first f0 period and out some 60 to 100 cycles
+* after the burst starts. A hit after the burst runs on to fit_end, the end of the cycles that the
+* identification reads; a hit inside the burst cannot come from out, which is then under 2 mV, and
+* ends the run two cycles later.
 .param period=5u burst=0.3 threshold=0.005 release_request={0.75*period} burst_start={1.75*period}
-+ burst_stop={41.75*period} stop={200*period}
++ burst_stop={41.75*period} fit_end={103*period} stop={200*period}
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -79,10 +81,16 @@ while latched < 0.5
   end
 end
 
-* then two more cycles
+* then two more cycles, and after a hit past the burst at least to fit_end
 let now = time[length(time) - 1]
 if now < finish
   let target = 1e6 * (now + 10u)
+  let least = 1e6 * 103 * 5u
+  if now > 41.75 * 5u
+    if target < least
+      let target = least
+    end
+  end
   delete all
   stop when v(timer) > $&target
   resume

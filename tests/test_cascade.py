@@ -284,9 +284,15 @@ def test_cascade_deck_and_code_take_the_same_timing():
     assert (math.floor(periods["release_request"] / T - 0.5) + 1.5) * T == pytest.approx(cascade.RELEASE_S)
     assert periods["burst_start"] == pytest.approx(cascade.BURST_START_S)
     assert periods["burst_stop"] - periods["burst_start"] == pytest.approx(cascade.BURST_CYCLES * T)
-    assert float(values["burst"]) == 0.3 and float(values["threshold"]) == 0.005
+    assert periods["release_request"] == pytest.approx(cascade.RESET_S)
+    assert float(values["burst"]) == cascade.BURST_V and float(values["threshold"]) == 0.005
     assert periods["stop"] == pytest.approx(finish)
     assert finish > cascade.BURST_START_S + (cascade.IDENTIFY_END_CYCLES + 2) * T
+    # a hit after the burst runs on to fit_end, past the falling edge after the last cycle fitted
+    text = cascade.DECK.read_text()
+    assert periods["fit_end"] > cascade.BURST_START_S + (cascade.IDENTIFY_END_CYCLES + 0.5) * T
+    assert f"let least = 1e6 * {periods['fit_end'] / T:g} * 5u" in text
+    assert f"if now > {periods['burst_stop'] / T:g} * 5u" in text
 
 
 def test_tone_deck_runs_long_enough_for_its_power_window():
