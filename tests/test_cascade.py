@@ -314,3 +314,24 @@ def test_model_agreement_fails_without_the_netlist(tmp_path):
     with pytest.raises(OSError):
         cascade.model_agreement(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", {"q": 48.0},
                                 corner="tt")
+
+
+def model_record(cycles):
+    """A record of the model at every clk edge: rising edges every 5 us from 0, falling 2.5 us later,
+    mid equal to the edge's index and out to minus it."""
+    time = np.arange(2 * cycles) * 2500.0
+    index = np.arange(2 * cycles, dtype=float)
+    return {"rising": index % 2 == 0, "time_ns": time, "mid": index, "out": -index,
+            "hit": np.zeros(2 * cycles, bool), "detect": np.zeros(2 * cycles, bool)}
+
+
+def test_model_samples_take_mid_at_the_rise_and_out_at_the_fall_after(tmp_path):
+    mid, out = cascade.model_samples(model_record(120), burst_s=8.75e-6, skip=3, cycles=5)
+    # the first rise after 8.75 us is at 10 us (edge 4); three are skipped, so edge 10 onward
+    assert list(mid) == [10, 12, 14, 16, 18]
+    assert list(out) == [-11, -13, -15, -17, -19]
+
+
+def test_model_samples_fail_on_a_short_record():
+    with pytest.raises(ValueError, match="cycles that the fit reads"):
+        cascade.model_samples(model_record(50), cycles=90)

@@ -32,9 +32,11 @@ FS_HZ = 1 / PERIOD_S
 F0_HZ = FS_HZ / 20
 
 # benches/cascade.sp: the clear opens at 1.5 periods, and a burst of two f0 periods starts at 1.75
+RESET_S = 0.75 * PERIOD_S
 RELEASE_S = 1.5 * PERIOD_S
 BURST_START_S = 1.75 * PERIOD_S
 BURST_CYCLES = 40
+BURST_V = 0.3
 # The fit reads from the 10th cycle of the burst to the 60th after it. On the record of the bench at
 # tt the first cycles after the release misfit the second-order network, and a fit over the burst and
 # 40 cycles after it read Q 46.0 where cycles 5 to 100, 10 to 100 and 20 to 100 read 49.3, 49.5 and 50.0.
@@ -379,19 +381,47 @@ def deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
+def model_samples(record, burst_s=BURST_START_S, skip=IDENTIFY_SKIP_CYCLES, cycles=IDENTIFY_CYCLES):
+    """mid and out of a record of the model of ustab4 at the instants that section_samples takes on
+    the transistors: mid at each rising clk edge from the skip-th after burst_s, out at the falling
+    edge after each."""
+    rises, falls = model.edges(record, True), model.edges(record, False)
+    chosen = np.flatnonzero(rises["time_ns"] > burst_s * 1e9)[skip:skip + cycles]
+    if chosen.size < cycles:
+        raise ValueError(f"the model's record holds {chosen.size} of the {cycles} cycles that the fit reads")
+    times = rises["time_ns"][chosen]
+    following = np.searchsorted(falls["time_ns"], times)
+    if following[-1] >= falls["time_ns"].size:
+        raise ValueError("the model's record ends before the last falling edge that the fit reads")
+    return rises["mid"][chosen], falls["out"][following]
+
+
 def model_agreement(folder, header, netlist, result, corner=None):
-    """At tt, the model's Q of the second section, from its ring-down on the parameters of its own
-    core characterised in place in the cascade (ustab.model4), against the Q identified here.
-    Adds q_model and q_model_error_pct to result; returns the lines that say what has no value."""
+    """At tt, the second section's Q identified alike on the model of ustab4 under the same burst, with
+    both cores characterised in place (ustab.model4), against the Q identified here on transistors.
+    Adds q_model, gain_model_db, q_model_error_pct and the model's ring-down Q of the section
+    (q_model_ringdown) to result; returns the lines that say what has no value."""
     corner = os.environ.get("SIGNOFF_CORNER") if corner is None else corner
     if corner != AGREEMENT_CORNER:
         return [f"the model's second section is compared at {AGREEMENT_CORNER} only, so q_model has no value"]
     if "q" not in result:
         return ["the second section was not identified, so q_model has no value"]
+    folder = Path(folder)
     sections = characterise.characterise_cascade(folder, header, netlist)
-    modelled = model4.section_ringdowns(folder, sections)["section2_q"]
-    result["q_model"] = modelled
-    result["q_model_error_pct"] = (modelled / result["q"] - 1) * 100
+    files = {}
+    for name, parameters in zip(model4.SECTIONS, sections):
+        files[name] = folder / f"{name}.txt"
+        characterise.write_parameters(parameters, files[name])
+    stimulus = model.Stimulus(reset_ns=RESET_S * 1e9, tone_start_ns=BURST_START_S * 1e9,
+                              tone_stop_ns=(BURST_START_S + BURST_CYCLES * PERIOD_S) * 1e9, tone_hz=F0_HZ,
+                              tone_v=BURST_V)
+    cycles = math.ceil(BURST_START_S / PERIOD_S) + IDENTIFY_END_CYCLES + 3
+    (record,) = model.run(folder, files, [stimulus], cycles, "burst", testbench=model4.CASCADE)
+    modelled = identify(*model_samples(record))
+    result["q_model"] = modelled.q
+    result["gain_model_db"] = modelled.gain_db
+    result["q_model_error_pct"] = (modelled.q / result["q"] - 1) * 100
+    result["q_model_ringdown"] = model4.section_ringdowns(folder, sections)["section2_q"]
     return []
 
 
