@@ -17,7 +17,9 @@ run: extract
 	done; \
 	wait $$pid
 
-test: pytest signoff
+# the Python tests run beside the sign-off runs, whose last long benches leave cores idle
+test:
+	$(MAKE) --no-print-directory -j2 pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q

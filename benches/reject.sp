@@ -2,10 +2,10 @@ Ustab rejecting a tone of equal amplitude at f0/2, released from its clear at th
 .include ../ip/ustab.sp
 
 * ngspice's own truncation bound (trtol 7): on the extracted core a looser one (50) let the run stop
-* with a time step too small at iref, or flip the clear latch on a phase edge, at ss_cold. The
-* configuration's reltol of 1e-4 took half the CPU time of 1e-5 on a 30-period cut of reject, with
-* out within 22 uV of it on a 2.4 mV rms response. The trapezoidal rule stopped at iref.
-.options vntol=1e-7
+* with a time step too small at iref, or flip the clear latch on a phase edge, at ss_cold. With OTA1 on
+* its 0.25 pF Miller capacitor the configuration's reltol of 1e-4 did both (ss_cold and ff_hot), so
+* reject runs at the chain's 1e-5.
+.options reltol=1e-5 vntol=1e-7
 
 * the clear opens on the falling clk edge at 8.5 periods (42.5 us), where the 5 kHz tone peaks
 .param period=5u release_request={7.75*period} amplitude=0.1 peak_phase=13.5

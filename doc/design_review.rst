@@ -209,3 +209,63 @@ main job again from a fresh clone.
      - ustab/wiring_table.py carries the design point of its array, and the solver leaves the wiring
        out, with a message, for any other.
      - tests/test_solver.py at Q 30, fs/40 and three other design points.
+
+Review of the fourth-order plan
+===============================
+
+The plan's fourth-order section was first written as a mode pin on ustab, with biquad 2 powered down in
+second order. It was reviewed by working cases through it by reading and arithmetic, stepping the plan's
+difference equations for the cascade, and the plan now has a variant, ustab4, in place of the mode.
+The rows below name the runs of the variant as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R21: a power-down of biquad 2 by its OTA bias alone leaves each OTA's first-stage output
+       floating, so at ff, 1.32 V, 125 C about 20 nA of tail current can turn the output device fully
+       on; a mode pin also puts the second core into every second-order bench.
+     - serious
+     - A variant, ustab4 (ip/ustab4.sp), with its own bias (bias4), benches and rows: no power-down, no
+       pull switch and no multiplexer, and the second-order IP and its benches unchanged.
+     - ``cascade_*`` rows of the cascade bench; every row of ustab as before.
+   * - R22: the cascade's -3 dB half-bandwidth is ±0.64%, so at f0 +1.5% each section passes 0.555 and
+       a 100 mV tone never reaches the threshold.
+     - serious
+     - Each section's f0 is held within ±0.5%, at every corner and over the mismatch set, and the model
+       needs at least 4 hits in a 20-cycle window at full build-up.
+     - ``cascade_f0`` (second section in place, extracted); ``model4_f0_section1`` and
+       ``model4_f0_section2`` at every corner and over 30 samples; ``model4_window_hits``.
+   * - R23: the planned cascade bench recorded only the two outputs, so a comparator wired to the wrong
+       one would pass, and a 100 mV tone crosses the threshold only near cycle 365.
+     - serious
+     - The cascade bench puts a low bench threshold on the comparator that mid passes in the burst's
+       first f0 period and out only after the fit window, and judges out at the decision that gave the
+       first hit. The 100 mV tone is judged on the model; the transistor tone run is ``make chain4``.
+     - ``cascade_hit_on_out``; the planted fault comparator_on_mid; ``model4_first_hit`` at every corner
+       and over 30 samples; ``make chain4``, recorded in doc/design-notes.md.
+   * - R24: with the second core in chain and reject each would cost about 32 CPU-minutes a corner,
+       and the burst offered in place of the ring-down's kick breaks the specification's ring-down.
+     - serious
+     - ustab's benches are unchanged and the ring-down keeps its one-cycle kick. The cost of a cycle of
+       the two-core netlist was measured first (2.9 CPU-seconds at tt at reltol 1e-4), and the cascade
+       bench runs a burst and the ring after it for 100 to 110 cycles.
+     - CPU minutes of every bench in doc/design-notes.md (CPU time of the whole run).
+   * - The 15 uW ceiling left out the second array's gate drive: with ustab's bias the two sections
+       drew 15.1 uW at tt.
+     - minor
+     - bias4 makes the reference 3% wider than the OTA tails, so each section's OTAs take 3 to 4% less.
+     - ``cascade_power`` at tt.
+   * - The same alpha4 serves a section whose input moves through ph2 (section 1, where OTA1's lag makes
+       alpha6 act smaller) and one whose input is held there (section 2, where it does not), so the
+       second section's peak gain read -2.98 dB at tt with alpha4 set for the first's lag.
+     - serious
+     - OTA1's Miller capacitor cut to 0.25 pF (its worst loop 68.4 deg), which cuts the lag to 0.49%
+       of a period, and alpha4 set against half of it, so that the two sections sit about equally above
+       and below 0 dB. The cascade bench fits the second section from the 10th cycle of the burst over 90
+       cycles, since a shorter record read Q, and with it the peak gain, low.
+     - ``cascade_gain`` at every corner; ``peak_gain`` and ``crossing_peak_gain`` for ustab.
