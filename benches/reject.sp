@@ -25,14 +25,14 @@ rclk clk_source clk 1k
 vrst rst_source 0 pwl(0 0 {release_request} 0 {release_request+5n} {vdd})
 rrst rst_source rst_n 1k
 
-* tone present from the start, then 220 cycles after the release
+* tone present from the start, then 150 cycles after the release
 vin_source vin_source 0 sin({vdd/2} {amplitude} {1/(40*period)} 0 0 {peak_phase})
 rin vin_source vin 1k
 
 xdut vin vcm vth iref clk rst_n out hit vdd 0 ustab
 cload out 0 0.5p
 
-.tran 100n {229*period}
+.tran 100n {159*period}
 .save v(clk) v(xdut.clr) v(hit) v(out) v(vin_source)
 .control
 run

@@ -162,9 +162,11 @@ def test_reject_counts_hits_after_release_only():
     assert post.reject(waves, VDD) == {"false_hits": 1, "release_hits": 0}
 
 
-def test_reject_needs_220_cycles():
+def test_reject_needs_its_cycles():
+    assert post.REJECT_CYCLES == 150
     with pytest.raises(ValueError, match="cycles after the release"):
-        post.reject(hit_waves(first_hit_edge=0, cycles=200), VDD)
+        post.reject(hit_waves(first_hit_edge=0, cycles=post.REJECT_CYCLES - 20), VDD)
+    assert post.reject(hit_waves(first_hit_edge=0, cycles=post.REJECT_CYCLES + 20), VDD)["false_hits"] >= 0
 
 
 def kicked_waves(gain=1.0, cycles=241, release=6.5 * T, kick_start=26.25 * T, release_ring=0.0):

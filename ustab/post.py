@@ -23,7 +23,10 @@ KICK_V = 0.35
 FIT_CYCLES = 10 * RATIO + 10
 POWER_CYCLES = 100
 PRE_KICK_CYCLES = 15
-REJECT_CYCLES = 220
+# out's largest swing under the f0/2 tone falls in the first 40 cycles after the release and shrinks
+# after (4.3, 3.9 and 3.1 mV at most in cycles 1 to 40, 41 to 150 and 151 to 220 at tt, reject at
+# 3cf3030), so 150 cycles hold the worst of it
+REJECT_CYCLES = 150
 RELEASE_CYCLES = 40
 GAIN_RUN_CYCLES = 1200
 

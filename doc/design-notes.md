@@ -1231,3 +1231,10 @@ and at ff_hot the clear latch was set again after its release, which the post-pr
 are the step-size artefacts that the chain met at loose tolerances (section Run time after the OTA1
 lag), now brought out by OTA1's faster edges with its 0.25 pF Miller capacitor. reject runs at the
 chain's reltol of 1e-5, where neither has been seen in any run.
+
+At reltol 1e-5 reject counted no hit at tt, ss_cold and ff_hot and ran 13.9, 13.4 and 13.4
+CPU-minutes for its 229 periods (signoff sim at 3cf3030, three runs at once), 25 CPU-minutes more over
+the corners than the whole run before it. out's largest swing under the f0/2 tone falls in the 40
+cycles after the release and shrinks after it (4.3, 3.9 and 3.1 mV at most over cycles 1 to 40, 41 to
+150 and 151 to 220 at tt; 4.2, 3.8 and 3.0 mV at ss_cold; 2.7, 2.5 and 1.9 mV at ff_hot), against the
+30 mV threshold, so reject counts hits over the 150 cycles after the release and runs 159 periods.
