@@ -17,9 +17,12 @@ run: extract
 	done; \
 	wait $$pid
 
-# the Python tests run beside the sign-off runs, whose last long benches leave cores idle
+# the Python tests run beside the sign-off runs, whose last long benches leave cores idle; not by
+# make -j, whose jobserver flags would reach the flow's own make through signoff
 test:
-	$(MAKE) --no-print-directory -j2 pytest signoff
+	@$(PYTHON) -m pytest -q & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$tests || status=1; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q
