@@ -41,14 +41,14 @@ rcm vcm_source vcm 10k
 vin_source vin_source 0 {vdd/2}
 rin vin_source vin 1k
 xbias iref vdd 0 bias4
-xota1 vcm g1 v1 iref vdd 0 ota
+xota1 vcm g1 v1 iref vdd 0 ota1
 xota2 vcm g2 out iref vdd 0 ota
 xarray vin vcm v1 out s1 s2 p1 p1b p2 p2b p1 p1b p2 p2b 0 vdd 0 vdd vdd 0 sc_array
 ldc1 v1 s1 1G
 ldc2 out s2 1G
 cpin out 0 0.5p
 
-xota1_second vcm sum1_second v1_second iref vdd 0 ota
+xota1_second vcm sum1_second v1_second iref vdd 0 ota1
 xota2_second vcm sum2_second out_second iref vdd 0 ota
 xarray_second out vcm v1_second out_second sum1_second sum2_second p1 p1b p2 p2b p1 p1b p2 p2b 0 vdd 0 vdd vdd 0 sc_array
 ldc1_second v1_second sum1_second 1G

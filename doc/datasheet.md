@@ -6,7 +6,8 @@ StrongARM comparator compares the filter output with a static threshold once per
 hit counter asserts detect when enough of the last 20 decisions were hits. The biquad is structure 3
 of the mixed-feedback family, so its capacitors span a ratio of 9 and add up to about 15 units of
 33 fF (15.42 units in `python3 -m ustab.solver`). The IP draws 7.75 uW at 1.2 V and 27 C, excluding the
-reference current (chain bench, tt, extracted core).
+reference current (chain bench, tt, extracted core). ustab4, the fourth-order variant, cascades two
+sections of the same core (section ustab4).
 
 ```
             vcm     iref   rst_n         vth
@@ -45,9 +46,9 @@ The clear is held while rst_n is low and is released on the first falling clk ed
 whatever the timing of rst_n. Cycles are counted from that release. The hit counter's reset is
 released through a two-stage synchroniser, so its window takes its first sample at the third rising
 clk edge after rst_n rises. A tone of 100 mV peak at f0 builds out up at the time constant of the
-poles, Q fs/(pi f0) or about 318 cycles at Q = 50, and the first hit comes 124 cycles after the tone
+poles, Q fs/(pi f0) or about 318 cycles at Q = 50, and the first hit comes 125 cycles after the tone
 starts (chain bench, tt, extracted core). With hits_needed at 4, the recommended setting, detect
-follows 147 cycles after the tone starts, and at full build-up about 8 of the 20 decisions in the
+follows 144 cycles after the tone starts, and at full build-up about 8 of the 20 decisions in the
 window are hits (model bench at every corner). A tone at
 f0/2 of the same amplitude leaves out far below the threshold.
 
@@ -59,7 +60,7 @@ f0/2 of the same amplitude leaves out far below the threshold.
 | temperature | -40 to 125 C |
 | clock | 200 kHz, 5 ns edges through 1 kOhm in characterisation |
 | reference current | 1 uA |
-| tone amplitude for linear operation | 100 mV peak at f0 (v1 then peaks at 339 mV after 1200 cycles on the extracted core at tt, and at 330 to 363 mV over the corners in the model's 2000-cycle build-up, `make gain-run`) |
+| tone amplitude for linear operation | 100 mV peak at f0 (v1 then peaks at 339 mV after 1200 cycles on the extracted core at tt, and at 330 to 363 mV over the corners in the model's 2000-cycle build-up, `make gain-run` at c6a993b, before OTA1's change) |
 
 ## Characterisation
 
@@ -70,35 +71,44 @@ their schematics. Mismatch figures are over 30 fixed-seed samples at tt, as thre
 where a range is given for a transistor bench. The model takes each amplifier's gain, bandwidth,
 offset and swing, every capacitor and the couplings from runs of the extracted core at the same corner
 and sample, and the agreement row compares its Q with that of a short transistor ring-down of the
-extracted core at tt. OTA1 has half of OTA2's Miller capacitor since b2d6ba2, and the rows that this
-moves come from `signoff sim` runs after the change (chain, ringdown and ota_loop at every corner,
-offset over the mismatch set and reject at tt at b2d6ba2, the model over the mismatch set at b2d6ba2,
-and reject at ss_cold and ff_hot, the model at each corner and agreement at 83de1ee). The comparator
-and logic rows come from the whole run of `make test` at c6a993b (SIGNOFF PASS for both
-configurations), which the whole runs at 6e56b08, fbf99fe and f4c805e repeated.
+extracted core at tt. Every figure below comes from one whole run of `make test` in a clean clone at
+{COMMIT} (SIGNOFF PASS for signoff/biquad.toml, signoff/ustab.toml and signoff/crossing.toml).
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch | Run, source |
 |---|---|---|---|---|---|---|
-| f0 error | within ±1.5% | +0.134% | +0.163% | +0.082% | | ringdown, extracted |
-| Q | 40 to 62 | 49.30 | 48.68 | 50.57 | | ringdown, extracted |
-| Q of the model | 40 to 62 at each corner, 36 to 64 over mismatch | 49.55 | 48.67 | 50.36 | 46.27 to 53.79 | model, model |
-| model Q against transistor Q | within ±8% | +0.30% | | | | agreement, model and extracted |
-| peak gain of the tone build-up | within ±1 dB | +0.18 dB | +0.01 dB | -0.00 dB | | chain, extracted |
-| ring against the equations | within ±1 dB | -0.07 dB | +0.00 dB | -0.11 dB | | ringdown, extracted |
-| out one cycle after the clear, from a supply ramp | at most 10 mV | 0.33 mV | 0.24 mV | 0.64 mV | | ringdown, extracted |
-| first hit after the tone starts | at most 200 cycles | 125 | 125 | 125 | 105 to 164 | chain, extracted; mismatch from the model |
-| hits with a quiet input after the clear | 0 | | | | 0 in every sample | model, model |
-| hits with a tone at f0/2, and in the 40 cycles after its release | 0 | 0, 0 | 0, 0 | 0, 0 | | reject, extracted |
-| attenuation at f0/2 (stretch) | at least 34 dB | 37.52 dB | 37.36 dB | 37.68 dB | | model, model |
-| tone start to detect, hits_needed 4 (printed) | | 147 | 147 | 147 | | model, model |
-| power, reference excluded | at most 15 uW at tt (stretch 8 uW) | 7.75 uW | 6.72 uW | 10.79 uW | | chain, extracted |
-| OTA phase margin, worst of six loops | at least 55 deg | 68.4 deg | 72.9 deg | 67.0 deg | | ota_loop, schematic |
-| comparator resolve, 5 mV beyond the trip point | at most 1 us | 44.0 ns | 47.4 ns | 48.8 ns | | comparator, schematic |
+| f0 error | within ±1.5% | +0.142% | +0.164% | +0.088% |  | ringdown, extracted |
+| Q | 40 to 62 | 49.53 | 48.74 | 50.28 |  | ringdown, extracted |
+| Q of the model | 40 to 62; 36 to 64 over mismatch | 49.55 | 48.67 | 50.36 | 45.31 to 54.79 | model, model |
+| model Q against transistor Q (ring-down Q of each, at tt) | within ±8% | +0.29% |  |  |  | agreement, model and extracted |
+| out one cycle after the clear, supply ramp start | at most 10 mV | 0.33 mV | 0.24 mV | 0.64 mV |  | ringdown, extracted |
+| ring against the charge equations | within ±1 dB | -0.05 dB | +0.00 dB | -0.11 dB |  | ringdown, extracted |
+| ring-down fit residual | at most 2% | 0.06% | 0.05% | 0.07% |  | ringdown, extracted |
+| build-up against the charge equations | within ±1 dB | +0.07 dB | -0.03 dB | -0.20 dB |  | chain, extracted |
+| first hit after the tone starts | at most 200 cycles | 125 | 125 | 125 | 105 to 145 | chain, extracted; mismatch on the model |
+| first hit after the tone starts, model | at most 200 cycles | 125 | 125 | 125 |  | model, model |
+| hits with a quiet input after the clear | 0 |  |  |  | 0 to 0 | model, model |
+| hits with a tone at f0/2, and in the 40 cycles after its release | 0 | 0 | 0 | 0 |  | reject, extracted |
+| attenuation at f0/2 (stretch) | at least 34 dB | 37.49 dB | 37.33 dB | 37.63 dB |  | model, model |
+| tone start to detect, hits_needed 4 (printed) |  | 144 | 144 | 144 |  | model, model |
+| power (stated at tt) | at most 15 uW, stretch 8 uW | 7.75 uW |  |  |  | chain, extracted |
+| OTA phase margin, worst of nine loops (six of ustab, three of ustab4) | at least 55 deg | 68.4 deg | 72.3 deg | 65.9 deg |  | ota_loop, schematic |
+| comparator resolve, 5 mV beyond the trip point | at most 1000 ns | 44.0 ns | 47.4 ns | 48.8 ns |  | comparator, schematic |
 | comparator trip point | within ±4 mV | 0.36 mV | 0.11 mV | 0.44 mV | -2.95 to 3.41 mV | comparator and trip, schematic |
-| OTA1 and OTA2 offset in the core | within ±6.9 mV | | | | -4.15 to 4.34, -4.52 to 3.92 mV | offset, extracted |
-| non-overlap gap | 20 to 150 ns | 47.9 ns | 59.3 ns | 45.3 ns | | comparator, schematic |
-| hit counter bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | | | | logic, logic_reset, RTL |
-| hit counter flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 747.4 ns, 0.112 ns | | | | flow, routed layout at the slow and fast Liberty corners |
+| non-overlap gap, worst way | 20 to 150 ns | 47.9 ns | 59.3 ns | 45.3 ns |  | comparator, schematic |
+| early phases' lead | 10 to 30 ns | 17.3 ns | 15.0 ns | 24.5 ns |  | comparator, schematic |
+| phc after ph2 rises | 50 to 300 ns | 110.1 ns | 135.9 ns | 100.9 ns |  | comparator, schematic |
+| release after ph1's fall | 0 to 30 ns | 0.94 ns | 1.65 ns | 0.64 ns |  | comparator, schematic |
+| OTA1 offset in the core, three sigma | within ±6.9 mV |  |  |  | -4.31 to 4.98 mV | offset, extracted |
+| OTA2 offset in the core, three sigma | within ±6.9 mV |  |  |  | -4.40 to 4.59 mV | offset, extracted |
+| hit counter bench failures | 0 | 0 |  |  |  | logic, RTL in Icarus |
+| hit counter unknown outputs after reset | 0 | 0 |  |  |  | logic_reset, RTL in Icarus |
+| hit counter route violations | 0 |  |  |  |  | flow, OpenROAD |
+| hit counter setup and hold slack, slow and fast Liberty corners | at least 0 |  |  |  |  | flow, OpenROAD |
+| v1 to sum2 coupling | under 100 aF | 0 aF | 0 aF | 0 aF |  | coupling (signoff/biquad.toml), extracted |
+| out to sum1 coupling | under 100 aF | 0 aF | 0 aF | 0 aF |  | coupling (signoff/biquad.toml), extracted |
+| Q of the drawn capacitors with their extracted wiring | 47 to 53 | 50.03 | 50.03 | 50.03 |  | wiring (signoff/biquad.toml), extracted |
+| LU.b violations | 0 | 0 | 0 | 0 |  | rules (signoff/biquad.toml), layout |
+| wide-line spacing violations | 0 | 0 | 0 | 0 |  | rules (signoff/biquad.toml), layout |
 
 The power row is stated at tt only. The whole-circuit, offset, model and agreement rows simulate the
 extracted core with the bias, phase generator and comparator from their schematics, until those
@@ -107,9 +117,8 @@ blocks are drawn, so signoff prints them "on the schematic" and names those bloc
 ## Curves
 
 `make plots` draws the curves from the run folders of a whole run. Those below come from the run at
-f4c805e, whose plots matched the committed ones byte for byte. The frequency response is that of the
-charge equations of the drawn core, with the wiring of its extraction and OTA1's tracking lag. The
-attenuation at f0/2 is 37.6 dB there.
+{COMMIT}. The frequency response is that of the charge equations of the drawn core, with the wiring of
+its extraction and OTA1's tracking lag. The attenuation at f0/2 is {ATTEN} dB there.
 
 ![Frequency response](plots/frequency-response.png)
 
@@ -126,6 +135,64 @@ Q of the model over the 30 mismatch samples:
 
 ![Q over the mismatch set](plots/q-mismatch.png)
 
+## ustab4
+
+ustab4 (ip/ustab4.sp) cascades two sections of the same drawn core for a fourth-order band-pass
+response. Both sections sit at f0 = fs/20 with a pole Q of 50, so the cascade's response is close to
+the square of one section's: a -3 dB width of 129 Hz, and about 75 dB of attenuation at f0/2. One
+bias (bias4), one phase generator, one comparator on the second section's output and the hit counter
+serve both sections. bias4 makes its reference 3% wider than the OTA tails, so each section's
+amplifiers draw 3 to 4% less current than in ustab, which holds the two sections with both arrays'
+gate drive under the 15 uW ceiling.
+
+```
+  vin --[ biquad 1 ]--mid--[ biquad 2 ]--out--[ comparator ]--hit--[ hit counter ]--detect
+            ^   ^             ^   ^              ^
+          iref phases       iref phases         phc      (one bias4, one phase_generator)
+```
+
+ustab4 has the pins of ustab, with the same functions, and one more:
+
+| Pin | Direction | Function |
+|---|---|---|
+| mid | output | the first section's output, for test; it carries the second section's input (about 132 fF unswitched and 70 fF switched in ph2) and may take 0.5 pF more |
+
+The second section reads mid at the end of ph2, where the first section holds it. Its OTA1 therefore
+tracks no moving input, while the first section's does, and alpha4 is set against half of OTA1's lag
+so that the first section sits slightly above 0 dB and the second slightly below. A 100 mV tone at f0
+builds out up more slowly than in ustab, as (1 - (1 + n/tau) e^(-n/tau)) with tau about 318 cycles,
+so the first hit comes after several hundred cycles; with hits_needed at 4, detect follows a few tens
+of cycles later.
+
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch | Run, source |
+|---|---|---|---|---|---|---|
+| second section f0 error, in place | within ±0.5% | +0.120% | +0.144% | +0.086% |  | cascade, extracted |
+| second section Q, in place | 40 to 62 | 49.05 | 47.57 | 50.42 |  | cascade, extracted |
+| second section peak gain, mid to out | within ±1 dB | -0.62 dB | -0.88 dB | -0.35 dB |  | cascade, extracted |
+| model Q of the second section against the cascade bench's, identified alike | within ±8% | +1.03% |  |  |  | cascade, model and extracted |
+| power (stated at tt) | at most 15 uW | 14.60 uW |  |  |  | cascade, extracted |
+| out against vth at the decision of the first hit, bench threshold 5 mV | at least -1.5 mV | +2.02 mV | +1.74 mV | +1.98 mV |  | cascade, extracted |
+| section 1 f0 error | within ±0.5% | +0.184% | +0.219% | +0.136% | -0.032 to +0.482% | model4, model |
+| section 2 f0 error | within ±0.5% | +0.184% | +0.219% | +0.136% | -0.060 to +0.349% | model4, model |
+| first hit of the 100 mV tone at f0 | at most 600 cycles | 365 | 366 | 365 | 326 to 406 | model4, model |
+| least hits in a 20-cycle window at full build-up | at least 4 | 8 | 7 | 8 | 7 to 9 | model4, model |
+| hits with a quiet input after the clear | 0 |  |  |  | 0 to 0 | model4, model |
+| attenuation at f0/2 | at least 68 dB | 75.03 dB | 74.72 dB | 75.30 dB |  | model4, model |
+
+The cascade rows are taken on both cores extracted by identifying the second section from mid's
+samples to out's after a burst of two f0 periods at 0.3 V (cascade bench). The detection rows with
+the 100 mV tone are taken on the model of ustab4, both of whose sections are characterised in place
+in the cascade at the same corner and sample.
+
+The frequency response of the charge equations of two drawn cores in cascade:
+
+![ustab4 frequency response](plots/ustab4-frequency-response.png)
+
+The build-up of mid and out with a 100 mV tone at f0 at tt, on the model (model4 bench of the whole
+run):
+
+![ustab4 build-up](plots/ustab4-buildup.png)
+
 ## Noise
 
 ngspice's devices are silent in transient and it has no periodic noise analysis, so the noise at out is
@@ -141,10 +208,12 @@ the sum errs high.
 
 - The comparator's reset kicks out at the start of each ph1 and its decision kicks it during ph2. A
   user of the out pin sees these steps, which settle before the end of each phase.
-- The peak gain depends on OTA1's gain-bandwidth (3.03 to 5.46 MHz over the corners and the crossings
-  of the ranges in ota_loop on the schematic), which sets how much smaller alpha6 acts on a moving
-  input. alpha4 is set at the middle of that lag, and the tone build-up reads -0.06 to +0.27 dB
-  against 0 dB over the three corners and four crossings (chain, extracted core, at b2d6ba2).
+- The peak gain depends on OTA1's gain-bandwidth (5.20 to 8.90 MHz over the corners and the crossings
+  of the ranges in ota_loop on the schematic, with its 0.25 pF Miller capacitor), which sets how much
+  smaller alpha6 acts on a moving input. alpha4 is set against half of the middle of that lag, since
+  ustab4's second section reads an input held through ph2 and sees none of it, so ustab's own peak
+  sits a little above 0 dB (+0.25 dB at tt on the model). The tone build-up reads -0.20 to +0.07 dB
+  against the equations of the circuit's own lag over the three corners (chain, extracted core).
 - The clear leaves a small ring at release (0.56 to 0.88 mV at out over the corners, release_ring_mv
   of the ringdown bench on the extracted core in the whole run at fbf99fe), which decays at the poles' time constant.
 - The model and the noise figure are estimates. The model leaves out the comparator's kick on out and

@@ -1238,3 +1238,14 @@ the corners than the whole run before it. out's largest swing under the f0/2 ton
 cycles after the release and shrinks after it (4.3, 3.9 and 3.1 mV at most over cycles 1 to 40, 41 to
 150 and 151 to 220 at tt; 4.2, 3.8 and 3.0 mV at ss_cold; 2.7, 2.5 and 1.9 mV at ff_hot), against the
 30 mV threshold, so reject counts hits over the 150 cycles after the release and runs 159 periods.
+
+## OTA1 of the ota_loop cascade cases
+
+The ota_loop cases of ustab4 (a first section with the second on its output, from bias4) were written
+before OTA1 took its own cell, and their two OTA1s stayed on ota's 1 pF Miller capacitor through the
+merge. They now instantiate ota1. At tt, ss_cold and ff_hot the three cascade loops read 72.9, 73.7
+and 69.0 deg, 76.5, 76.7 and 72.6 deg, and 71.3, 71.0 and 65.8 deg (ota1_ph2_cascade, ota2_ph1_cascade,
+ota2_ph2_cascade; signoff sim at 659d0a0 with the fix, schematic), and the worst of all nine loops is
+65.8 deg at ff_hot. With the two sections in the deck the operating point at tt and ss_cold is found
+only by ngspice's transient fallback after gmin stepping fails, which signoff notes; the loops are taken
+about that point, and a start that converges without the fallback has not been built.
