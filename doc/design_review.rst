@@ -195,13 +195,16 @@ main job again from a fresh clone.
      - serious
      - OTA1 on its own cell with half the Miller capacitor (0.5 pF), which halves the lag and its
        spread, and alpha4 set at the middle of OTA1's lag over the corners and crossings (3.03 to 5.46
-       MHz). The chain reads -0.06 to +0.27 dB over the three corners and four crossings.
+       MHz). The chain read -0.06 to +0.27 dB over the three corners and four crossings at b2d6ba2. For
+       ustab4 the capacitor was later cut to 0.25 pF and alpha4 set against half of the lag; the chain
+       then reads -0.20 to +0.07 dB at the three corners, and the crossings have not been run again.
      - ``peak_gain`` at every corner; ``crossing_peak_gain`` of signoff/crossing.toml (model, at the two
        crossings that bound OTA1's gain-bandwidth); ``make crossings``, recorded.
    * - R19: the crossings table and the model section of the design notes gave figures from before the
        peak-gain repair.
      - minor
-     - Both replaced with the runs after the R18 change, each naming its run.
+     - Both replaced with the runs after the R18 change at b2d6ba2, each naming its run. They predate the
+       0.25 pF Miller capacitor of OTA1, which the design notes say.
      - reading the design notes against the run folders.
    * - R20: the solver applied the drawn array's wiring table to any design point, so Q 30 at fs/40
        printed an f0 1.8% off its own.

@@ -38,9 +38,9 @@ whole-circuit benches simulate, once in ustab and twice in ustab4.
 
 ## Results
 
-Figures from one `bash .ci/run` in a clean clone at X (8 cores, empty HOME), which ended in
-SIGNOFF PASS for signoff/biquad.toml, signoff/ustab.toml and signoff/crossing.toml in 0 minutes
-and 0 CPU-minutes. The whole-circuit benches (ringdown, chain, reject, cascade), offset, model,
+Figures from one `bash .ci/run` in a clean clone at 336a0b3 (8 cores, empty HOME), which ended in
+SIGNOFF PASS for signoff/biquad.toml, signoff/ustab.toml and signoff/crossing.toml in 31.1 minutes
+and 188.0 CPU-minutes. The whole-circuit benches (ringdown, chain, reject, cascade), offset, model,
 model4 and agreement simulate the extracted core (the reduced Magic netlist, capacitance only) with the
 bias (bias4 in ustab4), phase generator and comparator from their schematics, until those blocks are
 drawn; signoff prints these rows "on the schematic" and names the blocks each run takes from its
@@ -67,7 +67,7 @@ datasheet (doc/datasheet.md) holds the pins, the curves and the noise estimate.
 | attenuation at f0/2 (stretch) | at least 34 dB | 37.49 dB | 37.33 dB | 37.63 dB |  | model, model |
 | tone start to detect, hits_needed 4 (printed) |  | 144 | 144 | 144 |  | model, model |
 | power (stated at tt) | at most 15 uW, stretch 8 uW | 7.75 uW |  |  |  | chain, extracted |
-| OTA phase margin, worst of nine loops (six of ustab, three of ustab4) | at least 55 deg | 68.4 deg | 72.3 deg | 65.9 deg |  | ota_loop, schematic |
+| OTA phase margin, worst of nine loops (six of ustab, three of ustab4) | at least 55 deg | 68.4 deg | 72.3 deg | 65.8 deg |  | ota_loop, schematic |
 | comparator resolve, 5 mV beyond the trip point | at most 1000 ns | 44.0 ns | 47.4 ns | 48.8 ns |  | comparator, schematic |
 | comparator trip point | within ±4 mV | 0.36 mV | 0.11 mV | 0.44 mV | -2.95 to 3.41 mV | comparator and trip, schematic |
 | non-overlap gap, worst way | 20 to 150 ns | 47.9 ns | 59.3 ns | 45.3 ns |  | comparator, schematic |
@@ -78,8 +78,8 @@ datasheet (doc/datasheet.md) holds the pins, the curves and the noise estimate.
 | OTA2 offset in the core, three sigma | within ±6.9 mV |  |  |  | -4.40 to 4.59 mV | offset, extracted |
 | hit counter bench failures | 0 | 0 |  |  |  | logic, RTL in Icarus |
 | hit counter unknown outputs after reset | 0 | 0 |  |  |  | logic_reset, RTL in Icarus |
-| hit counter route violations | 0 |  |  |  |  | flow, OpenROAD |
-| hit counter setup and hold slack, slow and fast Liberty corners | at least 0 |  |  |  |  | flow, OpenROAD |
+| hit counter route violations | 0 | 0 |  |  |  | flow, OpenROAD |
+| hit counter setup and hold slack, slow and fast Liberty corners | at least 0 | 747.382 ns |  |  |  | flow, OpenROAD |
 | v1 to sum2 coupling | under 100 aF | 0 aF | 0 aF | 0 aF |  | coupling (signoff/biquad.toml), extracted |
 | out to sum1 coupling | under 100 aF | 0 aF | 0 aF | 0 aF |  | coupling (signoff/biquad.toml), extracted |
 | Q of the drawn capacitors with their extracted wiring | 47 to 53 | 50.03 | 50.03 | 50.03 |  | wiring (signoff/biquad.toml), extracted |
@@ -105,17 +105,23 @@ datasheet (doc/datasheet.md) holds the pins, the curves and the noise estimate.
 
 Every row is met. Six planted faults are caught: a bypassed nulling resistor (ota_phase_margin), a
 comparator pair of unequal widths (model_first_hit_corners), the comparator of ustab4 wired to mid
-(cascade_hit_on_out), a tie column left out of the OTA layout (lu_b), the array's shield track drawn
-one place too low (model_q) and a hit window one cycle short (logic_bench). The solver sets delta
-against the wiring of the drawn array, and alpha4 against half of OTA1's tracking lag, since ustab4's
-second section reads an input held through ph2 and sees none of it (doc/design-notes.md, Peak gain of
-ustab4's second section). signoff/crossing.toml holds the model's peak gain at the two crossings of
-the ranges that bound OTA1's gain-bandwidth (row crossing_peak_gain: MISSING). `signoff/pending` is
-empty.
+(cascade_hit_on_out), a tie column left out of the OTA layout (lu_b), the array's shield track drawn one
+place too low (model_q) and a hit window one cycle short (logic_bench). The solver sets delta against
+the wiring of the drawn array, and alpha4 against half of OTA1's tracking lag, since ustab4's second
+section reads an input held through ph2 and sees none of it (doc/design-notes.md, Peak gain of ustab4's
+second section). signoff/crossing.toml holds the model's peak gain at the two crossings of the ranges
+that bound OTA1's gain-bandwidth (row crossing_peak_gain: +0.29 dB at ff, 1.32 V, 125 C with wcs
+passives and +0.27 dB at ss, 1.08 V, -40 C with bcs passives).
+
+The run-time budget is not met: the whole run took 31.1 minutes on 8 cores and 188.0 CPU-minutes against
+30 minutes and 170 CPU-minutes, and signoff/pending lists it (run_time) with the CPU minutes of each
+bench below.
 
 Recorded outside CI: `make chain4` runs the 100 mV tone through ustab4 on transistors at tt to its first
-hit (cycle 445, 14.60 uW and 44.0 CPU-minutes at 1b673f5, with OTA1 on 1 pF and alpha4 set for its whole lag; it has not been run on the final core), and `make crossings` the short benches and the chain at the four crossings of the
-ranges (doc/design-notes.md, Crossings of the ranges).
+hit (cycle 445, 14.60 uW and 44.0 CPU-minutes at 1b673f5, with OTA1 on 1 pF and alpha4 set for its whole
+lag; it has not been run on the final core, where the model puts the first hit at cycle 365), and `make
+crossings` the short benches and the chain at the four crossings of the ranges (at b2d6ba2, with OTA1 on
+0.5 pF, and not run since; doc/design-notes.md, Crossings of the ranges).
 
 ## Commands
 
@@ -144,28 +150,33 @@ in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on 
 
 ## Benches
 
-CPU minutes of each run in the whole run at X, from its run folders: each run is one thread,
+CPU minutes of each run in the whole run at 336a0b3, from its run folders: each run is one thread,
 and no more runs than cores shared the machine, so the time from a run folder's first file to its last
 bounds the run's CPU time from above.
 
 | Bench | Figures | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ringdown | f0_error_pct, q, startup_error_mv, ring_gain_db, fit_residual_pct | 11.52 | 11.18 | 11.26 |
-| chain | first_hit_cycles, power_uw, gain_db | 11.24 | 10.79 | 10.73 |
-| reject | false_hits, release_hits | 10.10 | 9.57 | 9.94 |
-| cascade | f0_error_pct, q, gain_db, power_uw, out_at_hit_mv, q_model_error_pct (ustab4) | 11.21 | 10.19 | 10.93 |
-| comparator | resolve_ns, trip_mv, phase timing, release | 1.85 | 1.85 | 1.88 |
-| ota_loop | pm_deg (nine loops) | 0.47 | 0.64 | 0.34 |
-| trip | trip_mv over 30 samples at tt | 1.40 for the 30 samples |  |  |
-| offset | ota1_offset_mv, ota2_offset_mv over 30 samples at tt | 0.17 for the 30 samples |  |  |
-| model | q, f0_error_pct, gain_db, atten_db, latency_cycles, first_hit_cycles, quiet_hits | 0.22, 5.01 for the 30 samples | 0.23 | 0.23 |
-| model4 | section f0 and Q, first_hit_cycles, window_hits, quiet_hits, atten_db (ustab4) | 0.48, 10.64 for the 30 samples | 0.48 | 0.48 |
-| agreement | q_error_pct, at tt | 6.53 |  |  |
-| logic | failures | 0.00 |  |  |
+| ringdown | f0_error_pct, q, startup_error_mv, ring_gain_db, fit_residual_pct | 12.53 | 12.11 | 12.36 |
+| chain | first_hit_cycles, power_uw, gain_db | 12.27 | 11.79 | 11.61 |
+| reject | false_hits, release_hits | 11.01 | 10.69 | 10.92 |
+| cascade | f0_error_pct, q, gain_db, power_uw, out_at_hit_mv, q_model_error_pct (ustab4) | 12.14 | 11.09 | 11.81 |
+| comparator | resolve_ns, trip_mv, phase timing, release | 2.06 | 2.02 | 1.99 |
+| ota_loop | pm_deg (nine loops) | 0.55 | 0.69 | 0.39 |
+| trip | trip_mv over 30 samples at tt | 1.57 for the 30 samples |  |  |
+| offset | ota1_offset_mv, ota2_offset_mv over 30 samples at tt | 0.21 for the 30 samples |  |  |
+| model | q, f0_error_pct, gain_db, atten_db, latency_cycles, first_hit_cycles, quiet_hits | 0.28, 5.83 for the 30 samples | 0.27 | 0.30 |
+| model4 | section f0 and Q, first_hit_cycles, window_hits, quiet_hits, atten_db (ustab4) | 0.60, 12.58 for the 30 samples | 0.58 | 0.56 |
+| agreement | q_error_pct, at tt | 7.33 |  |  |
+| logic | failures | 0.01 |  |  |
 | logic_reset | unknown_outputs | 0.00 |  |  |
-| flow | route_violations, setup_slack_ns, hold_slack_ns | 0.01 |  |  |
+| flow | route_violations, setup_slack_ns, hold_slack_ns | 0.99 |  |  |
+| faults | array_shield_track 0.67, comparator_on_mid 4.65, comparator_pair_width 0.87, hit_window_short 0.02, miller_bypass 1.50 (every corner of its row, in a copy of the project) | | | |
 
-The run folders of signoff/ustab.toml add up to 161.6 CPU-minutes, an upper bound since the Python tests ran beside them for their first two minutes. The whole `.ci/run`, with the tests, the layout, the faults and signoff/biquad.toml and signoff/crossing.toml, took 0 CPU-minutes (`/usr/bin/time`, user and system) and 0 minutes on 8 cores, against 170 CPU-minutes and 30 minutes (doc/design-notes.md, CPU time of the whole run).
+The run folders of signoff/ustab.toml add up to 179.1 CPU-minutes, an upper bound since the Python tests
+ran beside them for their first two minutes. The whole `.ci/run`, with the tests, the layout, the faults
+and signoff/biquad.toml and signoff/crossing.toml, took 188.0 CPU-minutes (`/usr/bin/time`, user and
+system) and 31.1 minutes on 8 cores, against 170 CPU-minutes and 30 minutes (doc/design-notes.md, CPU
+time of the whole run).
 
 ## Files
 

@@ -72,7 +72,7 @@ where a range is given for a transistor bench. The model takes each amplifier's 
 offset and swing, every capacitor and the couplings from runs of the extracted core at the same corner
 and sample, and the agreement row compares its Q with that of a short transistor ring-down of the
 extracted core at tt. Every figure below comes from one whole run of `make test` in a clean clone at
-{COMMIT} (SIGNOFF PASS for signoff/biquad.toml, signoff/ustab.toml and signoff/crossing.toml).
+336a0b3 (SIGNOFF PASS for signoff/biquad.toml, signoff/ustab.toml and signoff/crossing.toml).
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch | Run, source |
 |---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ extracted core at tt. Every figure below comes from one whole run of `make test`
 | attenuation at f0/2 (stretch) | at least 34 dB | 37.49 dB | 37.33 dB | 37.63 dB |  | model, model |
 | tone start to detect, hits_needed 4 (printed) |  | 144 | 144 | 144 |  | model, model |
 | power (stated at tt) | at most 15 uW, stretch 8 uW | 7.75 uW |  |  |  | chain, extracted |
-| OTA phase margin, worst of nine loops (six of ustab, three of ustab4) | at least 55 deg | 68.4 deg | 72.3 deg | 65.9 deg |  | ota_loop, schematic |
+| OTA phase margin, worst of nine loops (six of ustab, three of ustab4) | at least 55 deg | 68.4 deg | 72.3 deg | 65.8 deg |  | ota_loop, schematic |
 | comparator resolve, 5 mV beyond the trip point | at most 1000 ns | 44.0 ns | 47.4 ns | 48.8 ns |  | comparator, schematic |
 | comparator trip point | within ±4 mV | 0.36 mV | 0.11 mV | 0.44 mV | -2.95 to 3.41 mV | comparator and trip, schematic |
 | non-overlap gap, worst way | 20 to 150 ns | 47.9 ns | 59.3 ns | 45.3 ns |  | comparator, schematic |
@@ -102,8 +102,8 @@ extracted core at tt. Every figure below comes from one whole run of `make test`
 | OTA2 offset in the core, three sigma | within ±6.9 mV |  |  |  | -4.40 to 4.59 mV | offset, extracted |
 | hit counter bench failures | 0 | 0 |  |  |  | logic, RTL in Icarus |
 | hit counter unknown outputs after reset | 0 | 0 |  |  |  | logic_reset, RTL in Icarus |
-| hit counter route violations | 0 |  |  |  |  | flow, OpenROAD |
-| hit counter setup and hold slack, slow and fast Liberty corners | at least 0 |  |  |  |  | flow, OpenROAD |
+| hit counter route violations | 0 | 0 |  |  |  | flow, OpenROAD |
+| hit counter setup and hold slack, slow and fast Liberty corners | at least 0 | 747.382 ns |  |  |  | flow, OpenROAD |
 | v1 to sum2 coupling | under 100 aF | 0 aF | 0 aF | 0 aF |  | coupling (signoff/biquad.toml), extracted |
 | out to sum1 coupling | under 100 aF | 0 aF | 0 aF | 0 aF |  | coupling (signoff/biquad.toml), extracted |
 | Q of the drawn capacitors with their extracted wiring | 47 to 53 | 50.03 | 50.03 | 50.03 |  | wiring (signoff/biquad.toml), extracted |
@@ -117,8 +117,8 @@ blocks are drawn, so signoff prints them "on the schematic" and names those bloc
 ## Curves
 
 `make plots` draws the curves from the run folders of a whole run. Those below come from the run at
-{COMMIT}. The frequency response is that of the charge equations of the drawn core, with the wiring of
-its extraction and OTA1's tracking lag. The attenuation at f0/2 is {ATTEN} dB there.
+336a0b3. The frequency response is that of the charge equations of the drawn core, with the wiring of
+its extraction and OTA1's tracking lag. The attenuation at f0/2 is 37.5 dB there.
 
 ![Frequency response](plots/frequency-response.png)
 

@@ -222,6 +222,10 @@ Every OTA stays above 55 degrees, and the nominal offsets stay under 0.02 mV. Th
 against slow transistors give the lowest margin, because the shorter nulling resistor moves the zero
 toward the right half-plane.
 
+The table below predates OTA1's 0.25 pF Miller capacitor (section Peak gain of ustab4's second
+section), and `make crossings` has not been run on the design since; signoff/crossing.toml holds the
+model's peak gain at the two crossings that bound OTA1's gain-bandwidth at every whole run.
+
 With the drawn core extracted and OTA1 on its own 0.5 pF Miller capacitor (section Peak gain at the
 crossings), `make crossings` ran every bench of the crossings configuration at b2d6ba2: ota_loop,
 comparator and trip on their schematics, offset and the chain, the shortest whole-core run, on the
@@ -1249,3 +1253,38 @@ ota2_ph2_cascade; signoff sim at 659d0a0 with the fix, schematic), and the worst
 65.8 deg at ff_hot. With the two sections in the deck the operating point at tt and ss_cold is found
 only by ngspice's transient fallback after gmin stepping fails, which signoff notes; the loops are taken
 about that point, and a start that converges without the fallback has not been built.
+
+## CPU time of the whole run with ustab4
+
+The whole `.ci/run` at 336a0b3 (clean clone, empty HOME, 8 cores, nothing else running) ended in SIGNOFF
+PASS for signoff/biquad.toml, signoff/ustab.toml and signoff/crossing.toml, with 374 Python tests
+passed, in 31.1 minutes and 188.0 CPU-minutes (user and system, `/usr/bin/time -v` around `.ci/run`).
+Both miss the budget of 30 minutes and 170 CPU-minutes, and signoff/pending lists it (run_time).
+Minutes a run, from the run folders (the Python tests ran beside the runs for their first 2.5 minutes,
+so the first wave of runs had nine threads on eight cores):
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ringdown | 12.53 | 12.11 | 12.36 |
+| chain | 12.27 | 11.79 | 11.61 |
+| reject (reltol 1e-5, 159 periods) | 11.01 | 10.69 | 10.92 |
+| cascade | 12.14 | 11.09 | 11.81 |
+| comparator | 2.06 | 2.02 | 1.99 |
+| ota_loop (nine loops) | 0.55 | 0.69 | 0.39 |
+| trip, offset, 30 samples at tt | 1.57, 0.21 | | |
+| model | 0.28, and 5.83 for 30 samples | 0.27 | 0.30 |
+| model4 | 0.60, and 12.58 for 30 samples | 0.58 | 0.56 |
+| agreement | 7.33 | | |
+| logic, logic_reset, flow (no corners) | 0.01, 0.00, 0.99 | | |
+
+The faults took 0.67 (array_shield_track), 4.65 (comparator_on_mid), 0.87 (comparator_pair_width),
+0.02 (hit_window_short) and 1.50 (miller_bypass) minutes over their corners. The run folders of
+signoff/ustab.toml add up to 179.1 minutes. The same long runs took 10.7 to 11.5 minutes in the run at
+2fcd467 and 9.6 to 11.2 minutes as single `signoff sim` runs, so running all cores at once costs each
+run 5 to 10% more CPU time. signoff starts the runs in the order of the locked rows and then the
+project's, and the twelve runs of 11 to 13 minutes (ringdown, chain, reject and cascade at three
+corners) need two waves on eight cores, about 25 minutes, before the faults' 4.7 minutes. The cascade
+bench, reject at reltol 1e-5 (forced by OTA1's 0.25 pF Miller capacitor) and the model of ustab4 over
+the mismatch set added about 40 CPU-minutes to the run at f4c805e. Cuts not yet tried: the cascade bench
+at a looser reltol with the same fit window, reject and the agreement run at trtol 50, and a cheaper
+characterisation of the two sections over the mismatch set.
