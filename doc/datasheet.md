@@ -161,8 +161,8 @@ The second section reads mid at the end of ph2, where the first section holds it
 tracks no moving input, while the first section's does, and alpha4 is set against half of OTA1's lag
 so that the first section sits slightly above 0 dB and the second slightly below. A 100 mV tone at f0
 builds out up more slowly than in ustab, as (1 - (1 + n/tau) e^(-n/tau)) with tau about 318 cycles,
-so the first hit comes after several hundred cycles; with hits_needed at 4, detect follows a few tens
-of cycles later.
+so the first hit comes at cycle 365 at tt (model of ustab4); with hits_needed at 4, detect follows a
+few tens of cycles later.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch | Run, source |
 |---|---|---|---|---|---|---|
