@@ -258,17 +258,17 @@ def test_operating_point_deck_starts_from_given_nodes():
     assert "v(xs1_ota1_ph1.xcomparator.held)=0" in deck
 
 
-def test_swing_points_drop_the_lead_in_and_the_second_point_at_vcm():
+def test_swing_points_drop_the_first_and_the_second_point_at_vcm():
     step, gain, offset = 0.02, 3e4, -1e-3
 
     def sweep(sign, points=6):
-        """A sweep led in by one step: the source at the gate, then output level and input error."""
+        """A sweep started one step on the other side of vcm: the source at the gate, then output level and input error."""
         source = -sign * step + sign * step * np.arange(points)
         level = offset - source * gain / (gain + 1)
         return {"v(g)": 0.6 + level + source, "v(o)": 0.6 + level, "v(cm)": np.full(points, 0.6)}
 
     low, high = sweep(1), sweep(-1)
-    # the lead-in points land off the line, as from another draw's nodes
+    # the first points land off the line, as from another draw's nodes
     low["v(g)"][0] += 7e-7
     high["v(g)"][0] -= 7e-7
     points = characterise.swing_points(low, high)

@@ -349,32 +349,32 @@ def loop_deck(circuit, vdd, nodes, prefixes=("",), swing=True):
     return "\n".join(lines) + "\n"
 
 
-def swing_lines(vdd, amplifiers, lead=False):
+def swing_lines(vdd, amplifiers, step_back=False):
     """DC sweeps of each amplifier (a section prefix and ota1 or ota2) in its ph1 case, each side
-    from vcm outward, or from one step before it with lead."""
+    from vcm outward, or with step_back from one step on the other side of vcm."""
     lines = ["", "* swing, each amplifier in ph1 with its loop closed through the inductor"]
     # each side is swept from vcm outward, so that every point starts from its neighbour
     limit = round((vdd / 2 - SWEEP_MARGIN_V) / SWEEP_STEP_V) * SWEEP_STEP_V
     for amplifier in amplifiers:
         swept = f"{amplifier}_ph1"
         for side, sign in (("low", 1), ("high", -1)):
-            start = -sign * SWEEP_STEP_V if lead else 0
+            start = -sign * SWEEP_STEP_V if step_back else 0
             lines += [f"dc vinj_{swept} {start:g} {sign * limit:g} {sign * SWEEP_STEP_V:g}",
                       f"wrdata swing_{amplifier}_{side}.txt v(g_{swept}) v(o_{swept}) v(cm_{swept})"]
     return lines
 
 
 def swing_deck(circuit, vdd, nodes, amplifier):
-    """The swing sweeps of one amplifier in a circuit that holds its ph1 case alone, each side led in
-    by one step (see swing_points)."""
+    """The swing sweeps of one amplifier in a circuit that holds its ph1 case alone, each side started
+    one step on the other side of vcm (see swing_points)."""
     lines = list(circuit) + ["", "* the operating point of the loop cases"] + nodeset_lines(nodes)
     return "\n".join(lines + ["", ".control", "set wr_singlescale", "set wr_vecnames"]
-                     + swing_lines(vdd, [amplifier], lead=True) + [".endc", ".end"]) + "\n"
+                     + swing_lines(vdd, [amplifier], step_back=True) + [".endc", ".end"]) + "\n"
 
 
 def swing_points(low, high):
-    """Points of the two sweeps of a swing deck, each a dict of arrays, for swing(): the lead-in point
-    of each and the high side's point at vcm, which the low side holds, are dropped.
+    """Points of the two sweeps of a swing deck, each a dict of arrays, for swing(): the first point
+    of each, one step on the other side of vcm, and the high side's point at vcm, which the low side holds, are dropped.
 
     A swing deck starts from the nodes of another mismatch draw, and at tt sample 1 the first point
     of a sweep landed 0.7 uV off the input error that the sweep through the same point gives, against

@@ -28,12 +28,16 @@ def _pyplot():
     return plt
 
 
+def section_response():
+    """The drawn core's pole response and its gain in dB from 1 to 90 kHz, from the charge equations."""
+    alphas = post.realised_alphas()
+    frequency = np.geomspace(1e3, 90e3, 2000)
+    return solver.response(alphas), frequency, 20 * np.log10(np.abs(solver.frequency_response(alphas, frequency)))
+
+
 def frequency_response(path):
     plt = _pyplot()
-    alphas = post.realised_alphas()
-    response = solver.response(alphas)
-    frequency = np.geomspace(1e3, 90e3, 2000)
-    gain_db = 20 * np.log10(np.abs(solver.frequency_response(alphas, frequency)))
+    response, frequency, gain_db = section_response()
     half = float(np.interp(response.f0_hz / 2, frequency, gain_db))
 
     figure, axis = plt.subplots(figsize=(4.2, 2.6))
@@ -55,10 +59,8 @@ def frequency_response(path):
 def cascade_response(path):
     """ustab4: two sections of the drawn core in cascade, the square of one section's response."""
     plt = _pyplot()
+    response, frequency, section_db = section_response()
     alphas = post.realised_alphas()
-    response = solver.response(alphas)
-    frequency = np.geomspace(1e3, 90e3, 2000)
-    section_db = 20 * np.log10(np.abs(solver.frequency_response(alphas, frequency)))
     cascade_db = 2 * section_db
     half = float(np.interp(response.f0_hz / 2, frequency, cascade_db))
     near = np.linspace(0.98, 1.02, 4001) * response.f0_hz

@@ -1152,7 +1152,7 @@ In the first 30-sample run, samples 1, 3, 4, 6 and 16 at tt gave a swing end wit
 The ring-down fit failed at samples 1, 3 and 4, and samples 6 and 16 never hit (gain_db -15.7 and
 -26.0 dB). The first point of a sweep started from nodes of the loop deck's other draw and landed
 0.7 uV off, against 0.57 uV a step at the amplifier's gain. Each sweep now starts one step on the other
-side of vcm, and the lead-in point and the second point at vcm are dropped (characterise.swing_points).
+side of vcm, and that first point and the second point at vcm are dropped (characterise.swing_points).
 
 ## Cascade bench
 
