@@ -9,6 +9,7 @@ if HERE not in sys.path:
 
 import ota  # noqa: E402
 import sc_array  # noqa: E402
+from ustab import array  # noqa: E402  sc_array puts the project's root on the path
 
 PORTS = "vin vcm vbn ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb clr clrb clrd clrdb out v1 vdd vss".split()
 
@@ -21,6 +22,16 @@ CHANNEL = 4.4
 # supply and bias lines above the amplifiers
 VCM_LINE = 1.5
 VBN_LINE = 3.0
+
+# clear resistor between the amplifiers, its segments joined at alternate ends; its leads run at
+# these heights above the array's top edge, over the channel's tracks
+CLEAR_SEGMENTS = 30
+CLEAR_PITCH = 0.9
+CLEAR_LEAD_LOW = 4.0
+CLEAR_LEAD_HIGH = 4.6
+CLEAR_BOTTOM = 5.5
+# pSD, nSD and EXTBlock
+CLEAR_COVER = ((14, 0), (7, 0), (111, 0))
 
 
 def dbox(layout, box):
@@ -152,6 +163,35 @@ def draw(layout):
     paint.wire("Metal2", x_array, track, gap, track)
     rise(x_array, track)
     paint.via(x_array, track, "Metal2", "Metal4")
+
+    # C_A's clear resistor in the gap between the amplifiers
+    # Both ends are at the bottom. The clear_a lead runs lower, under the v1 end's short lead.
+    length = round(array.CLEAR_RESISTOR_L / CLEAR_SEGMENTS, 2)
+    left = reach.right + 1.0
+    right = ota_cell.dbbox().transformed(second).left - 1.0
+    if left + CLEAR_PITCH * (CLEAR_SEGMENTS - 1) + 0.7 > right:
+        raise ValueError("the clear resistor does not fit between the amplifiers")
+    bottom = edge + CLEAR_BOTTOM
+    for index in range(CLEAR_SEGMENTS):
+        x = left + CLEAR_PITCH * index
+        paint.pcell("rhigh", {"w": ota.um(array.CLEAR_RESISTOR_W), "l": ota.um(length)},
+                    pya.DTrans(pya.DVector(x, bottom)))
+        if index + 1 < CLEAR_SEGMENTS:
+            y = bottom + length + 0.15 if index % 2 == 0 else bottom - 0.41
+            paint.box("Metal1", x + 0.02, y, x + CLEAR_PITCH + 0.48, y + 0.26)
+    # one implant and block region over all segments, which the segments' own would leave in slivers
+    last = left + CLEAR_PITCH * (CLEAR_SEGMENTS - 1)
+    for layer in CLEAR_COVER:
+        top.shapes(layout.layer(*layer)).insert(pya.DBox(left - 0.2, bottom - 0.61, last + 0.7, bottom + length + 0.61))
+    ends = {"clear_a": (left + 0.25, CLEAR_LEAD_LOW),
+            "clear_a_v1": (last + 0.25, CLEAR_LEAD_HIGH)}
+    for net, (x_end, height) in ends.items():
+        pin, _ = array_pin(net)
+        y = edge + height
+        rise(pin.center().x, y)
+        paint.wire("Metal4", x_end, y, pin.center().x, y)
+        paint.via(x_end, y, "Metal1", "Metal4")
+        paint.wire("Metal1", x_end, y, x_end, bottom - 0.2)
 
     # array ports on its left edge
     for name in ("vin", "ph1", "ph1b", "ph2", "ph2b", "ph1e", "ph1eb", "ph2e", "ph2eb", "clr", "clrb", "clrd", "clrdb"):

@@ -60,7 +60,7 @@ ARRAY_MARGIN = 1.2
 # driven plate to any summing-side plate of the same amplifier adds to that capacitor's ratio.
 NET_TRACKS = [
     ("vss",), ("vdd",), ("vin",), ("out",), ("v1",),
-    ("clear_a", "clear_b"), ("n6", "alpha23_l"), ("alpha1_l", "alpha4_l"), ("alpha5_l",),
+    ("clear_a", "clear_b"), ("n6", "alpha23_l"), ("alpha1_l", "alpha4_l"), ("clear_a_v1", "alpha5_l"),
     ("vss_shield",),
     ("alpha1_r", "alpha23_r"), ("alpha4_r",), ("alpha5_r",),
     ("vcm",), ("sum1", "sum2"),
@@ -74,7 +74,7 @@ LEFT_SUMMING = [
 ]
 LEFT_DRIVEN = [
     ("clear_a_hold", "clear_a", "vcm", "clrb", "clr"),
-    ("clear_a_out", "clear_a", "v1", "clr", "clrb"),
+    ("clear_a_out", "clear_a_v1", "v1", "clr", "clrb"),
     ("alpha6_hold", "n6", "vcm", "clrd", "clrdb"),
     ("alpha6_in", "n6", "vin", "clrdb", "clrd"),
     ("alpha1_l_vcm", "alpha1_l", "vcm", "ph1", "ph1b"),
@@ -126,6 +126,9 @@ RIGHT_PATTERN = [
 # each summing node comes up at the left of its own group, where its amplifier sits above
 LEFT_EDGE = ["vdd", "vss", "v1", "vcm", "sum1"]
 MIDDLE_EDGE = ["vcm", "vss", "vdd", "out", "vcm", "sum2"]
+# both ends of C_A's clear resistor, which lies above the array between the amplifiers, come up at the
+# left of the middle lines
+CLEAR_EDGE = ["clear_a", "clear_a_v1"]
 RIGHT_EDGE = ["vss", "vcm", "vdd"]
 
 
@@ -152,7 +155,7 @@ class Drawing:
         # taps[net] = [(x, from_below)], for the extent of each track
         self.taps = {}
         self.track_y = {}
-        self.pins = {port: [] for port in PORTS}
+        self.pins = {port: [] for port in PORTS + CLEAR_EDGE}
 
     def box(self, layer, x1, y1, x2, y2):
         self.cell.shapes(self.index[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
@@ -462,7 +465,8 @@ def draw_tracks(drawing, left_limit):
 
 
 def draw(layout, table=None):
-    """Draws cell sc_array in layout; returns (cell, pins)."""
+    """Draws cell sc_array in layout; returns (cell, pins), with pins of the ports and of the clear
+    resistor's ends."""
     load_kit()
     table = solver.capacitor_table() if table is None else table
     cell = layout.create_cell("sc_array")
@@ -474,7 +478,8 @@ def draw(layout, table=None):
     left = Group("C_A group", LEFT_PATTERN, table, left_x, array_y)
     right = Group("C_B group", RIGHT_PATTERN, table, 0.0, array_y)
     middle_x = left_x + left.width() + 0.6
-    right.x0 = middle_x + len(MIDDLE_EDGE) * EDGE_LINE_PITCH + 0.6
+    middle_lines_x = middle_x + 0.3 + len(CLEAR_EDGE) * EDGE_LINE_PITCH
+    right.x0 = middle_lines_x - 0.3 + len(MIDDLE_EDGE) * EDGE_LINE_PITCH + 0.6
     top_y = array_y + max(left.height(), right.height())
 
     gaps = draw_switches(drawing, left_x, [(LEFT_SUMMING, "vcm"), (LEFT_DRIVEN, "vdd")])
@@ -488,18 +493,20 @@ def draw(layout, table=None):
     draw_group(drawing, left, table)
     draw_group(drawing, right, table)
     draw_edge_lines(drawing, 0.6, LEFT_EDGE, top_y)
-    draw_edge_lines(drawing, middle_x + 0.3, MIDDLE_EDGE, top_y)
+    draw_edge_lines(drawing, middle_x + 0.3, CLEAR_EDGE, top_y)
+    draw_edge_lines(drawing, middle_lines_x, MIDDLE_EDGE, top_y)
     draw_edge_lines(drawing, right.x0 + right.width() + 0.3, RIGHT_EDGE, top_y)
-    draw_tracks(drawing, middle_x + 1.2)
+    draw_tracks(drawing, middle_lines_x + 0.9)
 
-    missing = [port for port in PORTS if not drawing.pins[port]]
+    missing = [port for port in PORTS + CLEAR_EDGE if not drawing.pins[port]]
     if missing:
         raise ValueError(f"ports without an access shape: {' '.join(missing)}")
     return cell, drawing.pins
 
 
 def label(layout, cell, pins):
-    for port, shapes in pins.items():
+    for port in PORTS:
+        shapes = pins[port]
         for box, layer in shapes:
             cell.shapes(layout.layer(*PIN_LAYERS[layer])).insert(box)
             text = pya.DText(port, pya.DTrans(box.center().x, box.center().y))

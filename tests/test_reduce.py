@@ -99,3 +99,16 @@ def test_bad_input_fails(tmp_path, capsys, name):
     assert reduce.main([CASES + name, str(output)]) == 1
     assert "reduce:" in capsys.readouterr().err
     assert not output.exists()
+
+
+def test_rhigh_chain_merges_and_stops_at_another_model(tmp_path):
+    text = reduced(tmp_path, "reduce_mixed_chain.spice")
+    result = devices(text)
+    rhigh = {name: nodes for name, (nodes, _) in result.items() if "rhigh" in nodes}
+    assert len(rhigh) == 2
+    merged = next(name for name, nodes in rhigh.items() if sorted(nodes[:2]) == ["a", "b"])
+    assert spice_number(result[merged][1]["l"]) == pytest.approx(180e-6)
+    assert result["X4"][0] == ["b", "n3", "vss", "rsil"]
+    assert result["X5"][0] == ["n3", "c", "vss", "rhigh"]
+    assert not {"n1", "n2"} & {node for nodes, _ in result.values() for node in nodes[:-1]}
+    assert capacitance(text) == pytest.approx(4e-15)

@@ -36,12 +36,14 @@ def expected(table, dummies):
 def test_every_port_has_an_access_shape_and_every_unit_is_drawn():
     table = solver.capacitor_table()
     layout, cell, pins, sizes = mims(table)
-    assert set(pins) == set(sc_array.PORTS)
+    assert set(pins) == set(sc_array.PORTS) | {"clear_a", "clear_a_v1"}
     assert all(layer in sc_array.PIN_LAYERS for shapes in pins.values() for _, layer in shapes)
     top = cell.dbbox().top
-    for port in ("sum1", "sum2", "v1", "out", "vcm", "vdd", "vss"):
+    for port in ("sum1", "sum2", "v1", "out", "vcm", "vdd", "vss", "clear_a", "clear_a_v1"):
         assert any(box.top == pytest.approx(top) for box, _ in pins[port])
     assert pins["sum1"][0][0].center().x < pins["sum2"][0][0].center().x
+    # the clear resistor's ends come up between the groups, left of every line of the right half
+    assert pins["clear_a"][0][0].center().x < pins["clear_a_v1"][0][0].center().x < pins["sum2"][0][0].center().x
     # 90 places in the two groups, of which 50 hold unit-sized dummies
     assert sizes == expected(table, 50)
 

@@ -19,6 +19,13 @@ SWITCH_PMOS_W = 1.0
 SUMMING_NMOS_W = 0.5
 SUMMING_PMOS_W = 0.55
 
+# clear resistor of C_A
+# A plain short across C_A puts OTA1 in unity feedback, which its 0.25 pF Miller capacitor leaves
+# with about 30 degrees of margin. 1800 um of rhigh (5.3 MOhm at tt, 3.1 MOhm at ff_hot) keeps the
+# path's zero well under the crossover, where C_A's divider sets the feedback factor as in ph1 and ph2.
+CLEAR_RESISTOR_W = 0.5
+CLEAR_RESISTOR_L = 1800.0
+
 # driven plate and summing plate of each switched capacitor, as (node, phase) pairs
 SWITCHED = {
     "alpha1": ([("out", "ph2"), ("vcm", "ph1")], [("sum1", "ph2e"), ("vcm", "ph1e")]),
@@ -48,12 +55,16 @@ def summing_gate(name, a, b, on, off):
     return gate(name, a, b, on, off, SUMMING_NMOS_W, SUMMING_PMOS_W, "vcm")
 
 
-def clear(name, summing, output):
+def clear(name, summing, output, resistor=False):
     # The hold gate ties the middle node to vcm while the clear is open, so the gate on the
     # summing node has vcm on both sides and the output swing never reaches it.
-    return [
-        *summing_gate(f"{name}_sum", summing, name, "clr", "clrb"),
-        *gate(f"{name}_out", name, output, "clr", "clrb"),
+    lines = [*summing_gate(f"{name}_sum", summing, name, "clr", "clrb")]
+    far = name
+    if resistor:
+        far = f"{name}_{output}"
+        lines.append(f"xr_{name} {name} {far} vss rhigh w={CLEAR_RESISTOR_W}u l={CLEAR_RESISTOR_L:g}u b=0")
+    return lines + [
+        *gate(f"{name}_out", far, output, "clr", "clrb"),
         *gate(f"{name}_hold", name, "vcm", "clrb", "clr"),
     ]
 
@@ -77,7 +88,7 @@ def netlist(table):
         "* integrating capacitors and their clear",
         *capacitors("ca", "sum1", "v1", entries["C_A"]),
         *capacitors("cb", "sum2", "out", entries["C_B"]),
-        *clear("clear_a", "sum1", "v1"),
+        *clear("clear_a", "sum1", "v1", resistor=True),
         *clear("clear_b", "sum2", "out"),
         "",
         "* unswitched feed-in, held at vcm until the clear has opened",
