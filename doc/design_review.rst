@@ -272,3 +272,25 @@ The rows below name the runs of the variant as built.
        and below 0 dB. The cascade bench fits the second section from the 10th cycle of the burst over 90
        cycles, since a shorter record read Q, and with it the peak gain, low.
      - ``cascade_gain`` at every corner; ``peak_gain`` and ``crossing_peak_gain`` for ustab.
+
+Later findings
+==============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - In the clear OTA1 sits in unity feedback with 24 to 34 degrees of margin, which ota_loop never
+       measured because it held clr low.
+     - serious
+     - C_A is cleared through 1800 um of rhigh.
+     - Clear cases of ota_loop and core_loop.
+   * - The datasheet promised the release on the first falling clk edge whatever rst_n did, and a
+       fixed detect time.
+     - minor
+     - The release comes a cycle later when rst_n rises in ph1, and detect can move 20 cycles.
+     - Reading the datasheet.

@@ -42,15 +42,17 @@ layout/biquad.py (`make layout`).
 
 ## Operation
 
-The clear is held while rst_n is low and is released on the first falling clk edge after rst_n rises,
-whatever the timing of rst_n. Cycles are counted from that release. The hit counter's reset is
-released through a two-stage synchroniser, so its window takes its first sample at the third rising
-clk edge after rst_n rises. A tone of 100 mV peak at f0 builds out up at the time constant of the
-poles, Q fs/(pi f0) or about 318 cycles at Q = 50, and the first hit comes 125 cycles after the tone
-starts (chain bench, tt, extracted core). With hits_needed at 4, the recommended setting, detect
-follows 144 cycles after the tone starts, and at full build-up about 8 of the 20 decisions in the
-window are hits (model bench at every corner). A tone at
-f0/2 of the same amplitude leaves out far below the threshold.
+The clear is held while rst_n is low and is released on the first falling clk edge after rst_n has been
+high during a ph2 (clk low), so one cycle later when rst_n rises while clk is high. Cycles are counted
+from that release. The hit counter's reset is released through a two-stage synchroniser, so its window
+takes its first sample at the third rising clk edge after rst_n rises. A tone of 100 mV peak at f0
+builds out up at the time constant of the poles, Q fs/(pi f0) or about 318 cycles at Q = 50, and the
+first hit comes 125 cycles after the tone starts (chain bench, tt, extracted core). With hits_needed at
+4, the recommended setting, detect follows 144 cycles after the tone starts on the model at every
+corner; since the hits come in clusters at out's positive peaks, it can move by a whole period of f0 (20
+cycles) with small changes of gain or trip point. At full build-up about 8 of the 20 decisions in the
+window are hits (model bench at every corner). A tone at f0/2 of the same amplitude leaves out far below
+the threshold.
 
 ## Operating conditions
 
