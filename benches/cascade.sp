@@ -41,6 +41,11 @@ vtimer timer 0 pwl(0 0 1 1e6)
 rtimer timer 0 1meg
 
 xdut vin vcm vth iref clk rst_n mid out hit vdd 0 ustab4
+
+* start of the operating point
+* The clear holds each amplifier's output at its offset. Started elsewhere, gmin and source stepping
+* found no operating point at ss_cold once C_A was cleared through its resistor.
+.nodeset v(mid)={vdd/2} v(out)={vdd/2} v(xdut.v1_first)={vdd/2} v(xdut.v1_second)={vdd/2}
 cmid mid 0 0.5p
 cload out 0 0.5p
 
