@@ -48,6 +48,10 @@ SWING_GAIN_SHARE = 0.1
 SWEEP_MARGIN_V = 0.06
 SWEEP_STEP_V = 0.02
 
+# the bench's references of a loop case: iref from its own supply, vcm and vin at vdd/2
+REFERENCES = ["vsupply_ref supply_ref 0 {vdd}", "iref supply_ref iref 1u", "vcm_source vcm_source 0 {vdd/2}",
+              "rcm vcm_source vcm 10k", "vin_source vin_source 0 {vdd/2}", "rin vin_source vin 1k"]
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"\berror\b|timestep too small|source stepping failed|transient op|no such vector|"
                      r"not available", re.IGNORECASE)
@@ -142,12 +146,7 @@ def loop_circuit(header, netlist, opened, units):
              f".include {header}", f".include {netlist}", opened.rstrip(),
              "",
              ".subckt model_core vdd p1 p1b p2 p2b g1 s1 g2 s2 v1 out vcm",
-             "vsupply_ref supply_ref 0 {vdd}",
-             "iref supply_ref iref 1u",
-             "vcm_source vcm_source 0 {vdd/2}",
-             "rcm vcm_source vcm 10k",
-             "vin_source vin_source 0 {vdd/2}",
-             "rin vin_source vin 1k",
+             *REFERENCES,
              "xbias iref vdd 0 bias",
              "xcore vin vcm iref p1 p1b p2 p2b p1 p1b p2 p2b 0 vdd 0 vdd out v1 vdd 0 s1 s2 g1 g2 biquad_open",
              "ldc1 v1 s1 1G",
@@ -205,12 +204,7 @@ def cascade_circuit(header, netlist, opened, units, cases=None):
              f".include {header}", f".include {netlist}", opened.rstrip(),
              "",
              ".subckt model_cascade vdd p1 p1b p2 p2b vcm g1a s1a g2a s2a v1a mid g1b s1b g2b s2b v1b out",
-             "vsupply_ref supply_ref 0 {vdd}",
-             "iref supply_ref iref 1u",
-             "vcm_source vcm_source 0 {vdd/2}",
-             "rcm vcm_source vcm 10k",
-             "vin_source vin_source 0 {vdd/2}",
-             "rin vin_source vin 1k",
+             *REFERENCES,
              "xbias iref vdd 0 bias4",
              "xcore1 vin vcm iref p1 p1b p2 p2b p1 p1b p2 p2b 0 vdd 0 vdd mid v1a vdd 0 s1a s2a g1a g2a biquad_open",
              "xcore2 mid vcm iref p1 p1b p2 p2b p1 p1b p2 p2b 0 vdd 0 vdd out v1b vdd 0 s1b s2b g1b g2b biquad_open",
