@@ -31,51 +31,53 @@ out for test.
 ```
 
 The core (biquad: OTA1, OTA2 and the switched-capacitor array) is drawn from the kit's PCells by
-layout/biquad.py (`make layout`) in 193.4 um x 135.7 um, and its extracted netlist is what the
+layout/biquad.py (`make layout`) in 195.0 um x 135.7 um, and its extracted netlist is what the
 whole-circuit benches simulate, once in ustab and twice in ustab4.
 
 ![Layout of the biquad core](doc/biquad-layout.png)
 
 ## Results
 
-Figures from one `bash .ci/run` in a clean clone at 336a0b3 (8 cores, empty HOME), which ended in
-SIGNOFF PASS for signoff/biquad.toml, signoff/ustab.toml and signoff/crossing.toml in 31.1 minutes
-and 188.0 CPU-minutes. The whole-circuit benches (ringdown, chain, reject, cascade), offset, model,
-model4 and agreement simulate the extracted core (the reduced Magic netlist, capacitance only) with the
-bias (bias4 in ustab4), phase generator and comparator from their schematics, until those blocks are
+Figures from one `bash .ci/run` in a clean clone at 9e092b1 (8 cores, empty HOME), which ended in
+SIGNOFF PASS for signoff/biquad.toml, signoff/ustab.toml and signoff/crossing.toml in 46.5 minutes and
+256.2 CPU-minutes. The whole-circuit benches (ringdown, chain, reject, cascade), offset, model, model4,
+agreement and core_loop simulate the extracted core (the reduced Magic netlist, capacitance only) with
+the bias (bias4 in ustab4), phase generator and comparator from their schematics, until those blocks are
 drawn; signoff prints these rows "on the schematic" and names the blocks each run takes from its
-schematic. ota_loop, comparator and trip simulate schematics. ss_cold is ss, 1.08 V, -40 C with wcs
-passives, ff_hot is ff, 1.32 V, 125 C with bcs passives. Mismatch is 30 fixed-seed samples at tt. The
-datasheet (doc/datasheet.md) holds the pins, the curves and the noise estimate.
+schematic. ota_loop, comparator and trip simulate schematics. The clear (rst_n low) shorts C_B and
+discharges C_A through 1800 um of rhigh, so that OTA1 keeps its phase margin there. ss_cold is ss, 1.08
+V, -40 C with wcs passives, ff_hot is ff, 1.32 V, 125 C with bcs passives. Mismatch is 30 fixed-seed
+samples at tt. The datasheet (doc/datasheet.md) holds the pins, the curves and the noise estimate.
 
 ### ustab
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch | Bench, source |
 |---|---|---|---|---|---|---|
-| f0 error | within ±1.5% | +0.142% | +0.164% | +0.088% |  | ringdown, extracted |
-| Q | 40 to 62 | 49.53 | 48.74 | 50.28 |  | ringdown, extracted |
-| Q of the model | 40 to 62; 36 to 64 over mismatch | 49.55 | 48.67 | 50.36 | 45.31 to 54.79 | model, model |
-| model Q against transistor Q (ring-down Q of each, at tt) | within ±8% | +0.29% |  |  |  | agreement, model and extracted |
-| out one cycle after the clear, supply ramp start | at most 10 mV | 0.33 mV | 0.24 mV | 0.64 mV |  | ringdown, extracted |
-| ring against the charge equations | within ±1 dB | -0.05 dB | +0.00 dB | -0.11 dB |  | ringdown, extracted |
-| ring-down fit residual | at most 2% | 0.06% | 0.05% | 0.07% |  | ringdown, extracted |
-| build-up against the charge equations | within ±1 dB | +0.07 dB | -0.03 dB | -0.20 dB |  | chain, extracted |
-| first hit after the tone starts | at most 200 cycles | 125 | 125 | 125 | 105 to 145 | chain, extracted; mismatch on the model |
+| f0 error | within ±1.5% | +0.141% | +0.163% | +0.080% |  | ringdown, extracted |
+| Q | 40 to 62 | 49.36 | 48.31 | 50.46 |  | ringdown, extracted |
+| Q of the model | 40 to 62; 36 to 64 over mismatch | 49.55 | 48.67 | 50.36 | 46.37 to 53.30 | model, model |
+| model Q against transistor Q (ring-down Q of each, at tt) | within ±8% | +0.25% |  |  |  | agreement, model and extracted |
+| out one cycle after the clear, supply ramp start | at most 10 mV | 0.06 mV | 0.05 mV | 0.20 mV |  | ringdown, extracted |
+| ring against the charge equations | within ±1 dB | -0.06 dB | +0.01 dB | -0.11 dB |  | ringdown, extracted |
+| ring-down fit residual | at most 2% | 0.10% | 0.08% | 0.04% |  | ringdown, extracted |
+| build-up against the charge equations | within ±1 dB | -0.24 dB | -0.25 dB | -0.74 dB |  | chain, extracted |
+| first hit after the tone starts | at most 200 cycles | 125 | 125 | 125 | 104 to 145 | chain, extracted; mismatch on the model |
 | first hit after the tone starts, model | at most 200 cycles | 125 | 125 | 125 |  | model, model |
 | hits with a quiet input after the clear | 0 |  |  |  | 0 to 0 | model, model |
 | hits with a tone at f0/2, and in the 40 cycles after its release | 0 | 0 | 0 | 0 |  | reject, extracted |
 | attenuation at f0/2 (stretch) | at least 34 dB | 37.49 dB | 37.33 dB | 37.63 dB |  | model, model |
 | tone start to detect, hits_needed 4 (printed) |  | 144 | 144 | 144 |  | model, model |
 | power (stated at tt) | at most 15 uW, stretch 8 uW | 7.75 uW |  |  |  | chain, extracted |
-| OTA phase margin, worst of nine loops (six of ustab, three of ustab4) | at least 55 deg | 68.4 deg | 72.3 deg | 65.8 deg |  | ota_loop, schematic |
+| OTA phase margin, worst of 21 loops in ph1, ph2 and the clear (14 of ustab, 7 of ustab4) | at least 55 deg | 64.9 deg | 67.1 deg | 62.4 deg |  | ota_loop, schematic |
+| OTA phase margin in place in the core, worst of eight loops in ph1, ph2 and the clear | at least 55 deg | 62.7 deg | 64.1 deg | 60.0 deg |  | core_loop, extracted |
 | comparator resolve, 5 mV beyond the trip point | at most 1000 ns | 44.0 ns | 47.4 ns | 48.8 ns |  | comparator, schematic |
 | comparator trip point | within ±4 mV | 0.36 mV | 0.11 mV | 0.44 mV | -2.95 to 3.41 mV | comparator and trip, schematic |
 | non-overlap gap, worst way | 20 to 150 ns | 47.9 ns | 59.3 ns | 45.3 ns |  | comparator, schematic |
 | early phases' lead | 10 to 30 ns | 17.3 ns | 15.0 ns | 24.5 ns |  | comparator, schematic |
 | phc after ph2 rises | 50 to 300 ns | 110.1 ns | 135.9 ns | 100.9 ns |  | comparator, schematic |
 | release after ph1's fall | 0 to 30 ns | 0.94 ns | 1.65 ns | 0.64 ns |  | comparator, schematic |
-| OTA1 offset in the core, three sigma | within ±6.9 mV |  |  |  | -4.31 to 4.98 mV | offset, extracted |
-| OTA2 offset in the core, three sigma | within ±6.9 mV |  |  |  | -4.40 to 4.59 mV | offset, extracted |
+| OTA1 offset in the core, three sigma | within ±6.9 mV |  |  |  | -4.88 to 4.51 mV | offset, extracted |
+| OTA2 offset in the core, three sigma | within ±6.9 mV |  |  |  | -5.17 to 4.74 mV | offset, extracted |
 | hit counter bench failures | 0 | 0 |  |  |  | logic, RTL in Icarus |
 | hit counter unknown outputs after reset | 0 | 0 |  |  |  | logic_reset, RTL in Icarus |
 | hit counter route violations | 0 | 0 |  |  |  | flow, OpenROAD |
@@ -90,15 +92,15 @@ datasheet (doc/datasheet.md) holds the pins, the curves and the noise estimate.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch | Bench, source |
 |---|---|---|---|---|---|---|
-| second section f0 error, in place | within ±0.5% | +0.120% | +0.144% | +0.086% |  | cascade, extracted |
-| second section Q, in place | 40 to 62 | 49.05 | 47.57 | 50.42 |  | cascade, extracted |
-| second section peak gain, mid to out | within ±1 dB | -0.62 dB | -0.88 dB | -0.35 dB |  | cascade, extracted |
-| model Q of the second section against the cascade bench's, identified alike | within ±8% | +1.03% |  |  |  | cascade, model and extracted |
+| second section f0 error, in place | within ±0.5% | +0.125% | +0.141% | +0.098% |  | cascade, extracted |
+| second section Q, in place | 40 to 62 | 48.42 | 47.62 | 50.98 |  | cascade, extracted |
+| second section peak gain, mid to out | within ±1 dB | -0.71 dB | -0.88 dB | -0.26 dB |  | cascade, extracted |
+| model Q of the second section against the cascade bench's, identified alike | within ±8% | +2.34% |  |  |  | cascade, model and extracted |
 | power (stated at tt) | at most 15 uW | 14.60 uW |  |  |  | cascade, extracted |
-| out against vth at the decision of the first hit, bench threshold 5 mV | at least -1.5 mV | +2.02 mV | +1.74 mV | +1.98 mV |  | cascade, extracted |
-| section 1 f0 error | within ±0.5% | +0.184% | +0.219% | +0.136% | -0.032 to +0.482% | model4, model |
-| section 2 f0 error | within ±0.5% | +0.184% | +0.219% | +0.136% | -0.060 to +0.349% | model4, model |
-| first hit of the 100 mV tone at f0 | at most 600 cycles | 365 | 366 | 365 | 326 to 406 | model4, model |
+| out against vth at the decision of the first hit, bench threshold 5 mV | at least -1.5 mV | +1.90 mV | +1.90 mV | +1.80 mV |  | cascade, extracted |
+| section 1 f0 error | within ±0.5% | +0.184% | +0.219% | +0.136% | -0.041 to +0.476% | model4, model |
+| section 2 f0 error | within ±0.5% | +0.184% | +0.219% | +0.136% | +0.036 to +0.360% | model4, model |
+| first hit of the 100 mV tone at f0 | at most 600 cycles | 365 | 366 | 365 | 306 to 426 | model4, model |
 | least hits in a 20-cycle window at full build-up | at least 4 | 8 | 7 | 8 | 7 to 9 | model4, model |
 | hits with a quiet input after the clear | 0 |  |  |  | 0 to 0 | model4, model |
 | attenuation at f0/2 | at least 68 dB | 75.03 dB | 74.72 dB | 75.30 dB |  | model4, model |
@@ -113,9 +115,10 @@ second section). signoff/crossing.toml holds the model's peak gain at the two cr
 that bound OTA1's gain-bandwidth (row crossing_peak_gain: +0.29 dB at ff, 1.32 V, 125 C with wcs
 passives and +0.27 dB at ss, 1.08 V, -40 C with bcs passives).
 
-The run-time budget is not met: the whole run took 31.1 minutes on 8 cores and 188.0 CPU-minutes against
-30 minutes and 170 CPU-minutes, and signoff/pending lists it (run_time) with the CPU minutes of each
-bench below.
+The run-time budget is not met: the whole run took 46.5 minutes on 8 cores and 256.2 CPU-minutes against
+30 minutes, and signoff/pending lists it (run_time) with the CPU minutes of each bench below. On the
+same machine b62d445, before the clear's cases and resistor, took 42.6 minutes and 251.5 CPU-minutes, a
+ratio of 1.019 in CPU time.
 
 Recorded outside CI: `make chain4` runs the 100 mV tone through ustab4 on transistors at tt to its first
 hit (cycle 445, 14.60 uW and 44.0 CPU-minutes at 1b673f5, with OTA1 on 1 pF and alpha4 set for its whole
@@ -150,33 +153,34 @@ in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on 
 
 ## Benches
 
-CPU minutes of each run in the whole run at 336a0b3, from its run folders: each run is one thread,
+CPU minutes of each run in the whole run at 9e092b1, from its run folders: each run is one thread,
 and no more runs than cores shared the machine, so the time from a run folder's first file to its last
 bounds the run's CPU time from above.
 
 | Bench | Figures | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ringdown | f0_error_pct, q, startup_error_mv, ring_gain_db, fit_residual_pct | 12.53 | 12.11 | 12.36 |
-| chain | first_hit_cycles, power_uw, gain_db | 12.27 | 11.79 | 11.61 |
-| reject | false_hits, release_hits | 11.01 | 10.69 | 10.92 |
-| cascade | f0_error_pct, q, gain_db, power_uw, out_at_hit_mv, q_model_error_pct (ustab4) | 12.14 | 11.09 | 11.81 |
-| comparator | resolve_ns, trip_mv, phase timing, release | 2.06 | 2.02 | 1.99 |
-| ota_loop | pm_deg (nine loops) | 0.55 | 0.69 | 0.39 |
-| trip | trip_mv over 30 samples at tt | 1.57 for the 30 samples |  |  |
-| offset | ota1_offset_mv, ota2_offset_mv over 30 samples at tt | 0.21 for the 30 samples |  |  |
-| model | q, f0_error_pct, gain_db, atten_db, latency_cycles, first_hit_cycles, quiet_hits | 0.28, 5.83 for the 30 samples | 0.27 | 0.30 |
-| model4 | section f0 and Q, first_hit_cycles, window_hits, quiet_hits, atten_db (ustab4) | 0.60, 12.58 for the 30 samples | 0.58 | 0.56 |
-| agreement | q_error_pct, at tt | 7.33 |  |  |
-| logic | failures | 0.01 |  |  |
+| ringdown | f0_error_pct, q, startup_error_mv, ring_gain_db, fit_residual_pct | 16.46 | 16.13 | 16.29 |
+| chain | first_hit_cycles, power_uw, gain_db | 16.62 | 15.33 | 15.44 |
+| reject | false_hits, release_hits | 14.44 | 13.28 | 13.54 |
+| cascade | f0_error_pct, q, gain_db, power_uw, out_at_hit_mv, q_model_error_pct (ustab4) | 17.15 | 14.44 | 19.14 |
+| comparator | resolve_ns, trip_mv, phase timing, release | 2.79 | 2.60 | 2.72 |
+| ota_loop | pm_deg (21 loops) | 0.35 | 2.32 | 1.06 |
+| core_loop | pm_deg (eight loops in the extracted core) | 0.16 | 0.16 | 0.15 |
+| trip | trip_mv over 30 samples at tt | 1.88 for the 30 samples |  |  |
+| offset | ota1_offset_mv, ota2_offset_mv over 30 samples at tt | 0.42 for the 30 samples |  |  |
+| model | q, f0_error_pct, gain_db, atten_db, latency_cycles, first_hit_cycles, quiet_hits | 0.31, 7.92 for the 30 samples | 0.30 | 0.36 |
+| model4 | section f0 and Q, first_hit_cycles, window_hits, quiet_hits, atten_db (ustab4) | 0.87, 16.89 for the 30 samples | 0.80 | 0.79 |
+| agreement | q_error_pct, at tt | 9.77 |  |  |
+| logic | failures | 0.00 |  |  |
 | logic_reset | unknown_outputs | 0.00 |  |  |
-| flow | route_violations, setup_slack_ns, hold_slack_ns | 0.99 |  |  |
-| faults | array_shield_track 0.67, comparator_on_mid 4.65, comparator_pair_width 0.87, hit_window_short 0.02, miller_bypass 1.50 (every corner of its row, in a copy of the project) | | | |
+| flow | route_violations, setup_slack_ns, hold_slack_ns | 1.17 |  |  |
+| faults | array_shield_track 1.22, comparator_on_mid 12.90, comparator_pair_width 1.66, hit_window_short 0.01, miller_bypass 4.91 (every corner of its row, in a copy of the project) | | | |
 
-The run folders of signoff/ustab.toml add up to 179.1 CPU-minutes, an upper bound since the Python tests
-ran beside them for their first two minutes. The whole `.ci/run`, with the tests, the layout, the faults
-and signoff/biquad.toml and signoff/crossing.toml, took 188.0 CPU-minutes (`/usr/bin/time`, user and
-system) and 31.1 minutes on 8 cores, against 170 CPU-minutes and 30 minutes (doc/design-notes.md, CPU
-time of the whole run).
+The run folders of signoff/ustab.toml add up to 262.7 minutes, an upper bound since the Python tests
+ran beside them for their first three minutes. The whole `.ci/run`, with the tests, the layout, the
+faults and signoff/biquad.toml and signoff/crossing.toml, took 256.2 CPU-minutes (`/usr/bin/time`, user
+and system) and 46.5 minutes on 8 cores, against 30 minutes, and b62d445 on the same machine 251.5
+CPU-minutes and 42.6 minutes (doc/design-notes.md, CPU time of the whole run with the clear resistor).
 
 ## Files
 
@@ -189,7 +193,7 @@ time of the whole run).
 | ip/ | one block a file: ota (with ota1), sc_array (generated), biquad, bias, bias4, phase_generator, comparator, and the tops ustab and ustab4 |
 | layout/ | the core's layout script (biquad, with ota and sc_array) and the snapshot script |
 | benches/ | ngspice testbenches: ringdown, chain, reject, cascade, ota_loop, comparator, trip, offset, agreement, noise, gain_run, chain4 |
-| ustab/ | Python: the capacitor solver, the array generator, the ring-down fitter, the bench measurements and their table reader, the cascade identification, the netlist reduction, the coupling and rule scripts, the model's characterisation and benches, the noise estimate and the plots |
+| ustab/ | Python: the capacitor solver, the array generator, the ring-down fitter, the bench measurements and their table reader, the cascade identification, the loops in the extracted core (core_loop), the netlist reduction, the coupling and rule scripts, the model's characterisation and benches, the noise estimate and the plots |
 | signoff/ | the configurations, the specification's limits and the pending list |
 | crossings/, gain/, noise/, chain4/ | configurations of the runs outside CI |
 | tests/ | Python tests, their cases, and the planted faults |

@@ -19,7 +19,7 @@ sections of the same core (section ustab4).
       [ bias ]---+   [ phase_generator ]<-- clk (200 kHz), rst_n
 ```
 
-The biquad core (both OTAs and the switched-capacitor array) is drawn in 193.4 um x 135.7 um by
+The biquad core (both OTAs and the switched-capacitor array) is drawn in 195.0 um x 135.7 um by
 layout/biquad.py (`make layout`).
 
 ![Layout of the biquad core](biquad-layout.png)
@@ -42,11 +42,12 @@ layout/biquad.py (`make layout`).
 
 ## Operation
 
-The clear is held while rst_n is low and is released on the first falling clk edge after rst_n has been
-high during a ph2 (clk low), so one cycle later when rst_n rises while clk is high. Cycles are counted
-from that release. The hit counter's reset is released through a two-stage synchroniser, so its window
-takes its first sample at the third rising clk edge after rst_n rises. A tone of 100 mV peak at f0
-builds out up at the time constant of the poles, Q fs/(pi f0) or about 318 cycles at Q = 50, and the
+The clear shorts C_B and discharges C_A through 1800 um of rhigh, so that each amplifier keeps its phase
+margin in it. It is held while rst_n is low and is released on the first falling clk edge after rst_n
+has been high during a ph2 (clk low), so one cycle later when rst_n rises while clk is high. Cycles are
+counted from that release. The hit counter's reset is released through a two-stage synchroniser, so its
+window takes its first sample at the third rising clk edge after rst_n rises. A tone of 100 mV peak at
+f0 builds out up at the time constant of the poles, Q fs/(pi f0) or about 318 cycles at Q = 50, and the
 first hit comes 125 cycles after the tone starts (chain bench, tt, extracted core). With hits_needed at
 4, the recommended setting, detect follows 144 cycles after the tone starts on the model at every
 corner; since the hits come in clusters at out's positive peaks, it can move by a whole period of f0 (20
@@ -74,34 +75,35 @@ where a range is given for a transistor bench. The model takes each amplifier's 
 offset and swing, every capacitor and the couplings from runs of the extracted core at the same corner
 and sample, and the agreement row compares its Q with that of a short transistor ring-down of the
 extracted core at tt. Every figure below comes from one whole run of `make test` in a clean clone at
-336a0b3 (SIGNOFF PASS for signoff/biquad.toml, signoff/ustab.toml and signoff/crossing.toml).
+9e092b1 (SIGNOFF PASS for signoff/biquad.toml, signoff/ustab.toml and signoff/crossing.toml).
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch | Run, source |
 |---|---|---|---|---|---|---|
-| f0 error | within ±1.5% | +0.142% | +0.164% | +0.088% |  | ringdown, extracted |
-| Q | 40 to 62 | 49.53 | 48.74 | 50.28 |  | ringdown, extracted |
-| Q of the model | 40 to 62; 36 to 64 over mismatch | 49.55 | 48.67 | 50.36 | 45.31 to 54.79 | model, model |
-| model Q against transistor Q (ring-down Q of each, at tt) | within ±8% | +0.29% |  |  |  | agreement, model and extracted |
-| out one cycle after the clear, supply ramp start | at most 10 mV | 0.33 mV | 0.24 mV | 0.64 mV |  | ringdown, extracted |
-| ring against the charge equations | within ±1 dB | -0.05 dB | +0.00 dB | -0.11 dB |  | ringdown, extracted |
-| ring-down fit residual | at most 2% | 0.06% | 0.05% | 0.07% |  | ringdown, extracted |
-| build-up against the charge equations | within ±1 dB | +0.07 dB | -0.03 dB | -0.20 dB |  | chain, extracted |
-| first hit after the tone starts | at most 200 cycles | 125 | 125 | 125 | 105 to 145 | chain, extracted; mismatch on the model |
+| f0 error | within ±1.5% | +0.141% | +0.163% | +0.080% |  | ringdown, extracted |
+| Q | 40 to 62 | 49.36 | 48.31 | 50.46 |  | ringdown, extracted |
+| Q of the model | 40 to 62; 36 to 64 over mismatch | 49.55 | 48.67 | 50.36 | 46.37 to 53.30 | model, model |
+| model Q against transistor Q (ring-down Q of each, at tt) | within ±8% | +0.25% |  |  |  | agreement, model and extracted |
+| out one cycle after the clear, supply ramp start | at most 10 mV | 0.06 mV | 0.05 mV | 0.20 mV |  | ringdown, extracted |
+| ring against the charge equations | within ±1 dB | -0.06 dB | +0.01 dB | -0.11 dB |  | ringdown, extracted |
+| ring-down fit residual | at most 2% | 0.10% | 0.08% | 0.04% |  | ringdown, extracted |
+| build-up against the charge equations | within ±1 dB | -0.24 dB | -0.25 dB | -0.74 dB |  | chain, extracted |
+| first hit after the tone starts | at most 200 cycles | 125 | 125 | 125 | 104 to 145 | chain, extracted; mismatch on the model |
 | first hit after the tone starts, model | at most 200 cycles | 125 | 125 | 125 |  | model, model |
 | hits with a quiet input after the clear | 0 |  |  |  | 0 to 0 | model, model |
 | hits with a tone at f0/2, and in the 40 cycles after its release | 0 | 0 | 0 | 0 |  | reject, extracted |
 | attenuation at f0/2 (stretch) | at least 34 dB | 37.49 dB | 37.33 dB | 37.63 dB |  | model, model |
 | tone start to detect, hits_needed 4 (printed) |  | 144 | 144 | 144 |  | model, model |
 | power (stated at tt) | at most 15 uW, stretch 8 uW | 7.75 uW |  |  |  | chain, extracted |
-| OTA phase margin, worst of nine loops (six of ustab, three of ustab4) | at least 55 deg | 68.4 deg | 72.3 deg | 65.8 deg |  | ota_loop, schematic |
+| OTA phase margin, worst of 21 loops in ph1, ph2 and the clear (14 of ustab, 7 of ustab4) | at least 55 deg | 64.9 deg | 67.1 deg | 62.4 deg |  | ota_loop, schematic |
+| OTA phase margin in place in the core, worst of eight loops in ph1, ph2 and the clear | at least 55 deg | 62.7 deg | 64.1 deg | 60.0 deg |  | core_loop, extracted |
 | comparator resolve, 5 mV beyond the trip point | at most 1000 ns | 44.0 ns | 47.4 ns | 48.8 ns |  | comparator, schematic |
 | comparator trip point | within ±4 mV | 0.36 mV | 0.11 mV | 0.44 mV | -2.95 to 3.41 mV | comparator and trip, schematic |
 | non-overlap gap, worst way | 20 to 150 ns | 47.9 ns | 59.3 ns | 45.3 ns |  | comparator, schematic |
 | early phases' lead | 10 to 30 ns | 17.3 ns | 15.0 ns | 24.5 ns |  | comparator, schematic |
 | phc after ph2 rises | 50 to 300 ns | 110.1 ns | 135.9 ns | 100.9 ns |  | comparator, schematic |
 | release after ph1's fall | 0 to 30 ns | 0.94 ns | 1.65 ns | 0.64 ns |  | comparator, schematic |
-| OTA1 offset in the core, three sigma | within ±6.9 mV |  |  |  | -4.31 to 4.98 mV | offset, extracted |
-| OTA2 offset in the core, three sigma | within ±6.9 mV |  |  |  | -4.40 to 4.59 mV | offset, extracted |
+| OTA1 offset in the core, three sigma | within ±6.9 mV |  |  |  | -4.88 to 4.51 mV | offset, extracted |
+| OTA2 offset in the core, three sigma | within ±6.9 mV |  |  |  | -5.17 to 4.74 mV | offset, extracted |
 | hit counter bench failures | 0 | 0 |  |  |  | logic, RTL in Icarus |
 | hit counter unknown outputs after reset | 0 | 0 |  |  |  | logic_reset, RTL in Icarus |
 | hit counter route violations | 0 | 0 |  |  |  | flow, OpenROAD |
@@ -119,7 +121,7 @@ blocks are drawn, so signoff prints them "on the schematic" and names those bloc
 ## Curves
 
 `make plots` draws the curves from the run folders of a whole run. Those below come from the run at
-336a0b3. The frequency response is that of the charge equations of the drawn core, with the wiring of
+9e092b1. The frequency response is that of the charge equations of the drawn core, with the wiring of
 its extraction and OTA1's tracking lag. The attenuation at f0/2 is 37.5 dB there.
 
 ![Frequency response](plots/frequency-response.png)
@@ -168,15 +170,15 @@ few tens of cycles later.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch | Run, source |
 |---|---|---|---|---|---|---|
-| second section f0 error, in place | within ±0.5% | +0.120% | +0.144% | +0.086% |  | cascade, extracted |
-| second section Q, in place | 40 to 62 | 49.05 | 47.57 | 50.42 |  | cascade, extracted |
-| second section peak gain, mid to out | within ±1 dB | -0.62 dB | -0.88 dB | -0.35 dB |  | cascade, extracted |
-| model Q of the second section against the cascade bench's, identified alike | within ±8% | +1.03% |  |  |  | cascade, model and extracted |
+| second section f0 error, in place | within ±0.5% | +0.125% | +0.141% | +0.098% |  | cascade, extracted |
+| second section Q, in place | 40 to 62 | 48.42 | 47.62 | 50.98 |  | cascade, extracted |
+| second section peak gain, mid to out | within ±1 dB | -0.71 dB | -0.88 dB | -0.26 dB |  | cascade, extracted |
+| model Q of the second section against the cascade bench's, identified alike | within ±8% | +2.34% |  |  |  | cascade, model and extracted |
 | power (stated at tt) | at most 15 uW | 14.60 uW |  |  |  | cascade, extracted |
-| out against vth at the decision of the first hit, bench threshold 5 mV | at least -1.5 mV | +2.02 mV | +1.74 mV | +1.98 mV |  | cascade, extracted |
-| section 1 f0 error | within ±0.5% | +0.184% | +0.219% | +0.136% | -0.032 to +0.482% | model4, model |
-| section 2 f0 error | within ±0.5% | +0.184% | +0.219% | +0.136% | -0.060 to +0.349% | model4, model |
-| first hit of the 100 mV tone at f0 | at most 600 cycles | 365 | 366 | 365 | 326 to 406 | model4, model |
+| out against vth at the decision of the first hit, bench threshold 5 mV | at least -1.5 mV | +1.90 mV | +1.90 mV | +1.80 mV |  | cascade, extracted |
+| section 1 f0 error | within ±0.5% | +0.184% | +0.219% | +0.136% | -0.041 to +0.476% | model4, model |
+| section 2 f0 error | within ±0.5% | +0.184% | +0.219% | +0.136% | +0.036 to +0.360% | model4, model |
+| first hit of the 100 mV tone at f0 | at most 600 cycles | 365 | 366 | 365 | 306 to 426 | model4, model |
 | least hits in a 20-cycle window at full build-up | at least 4 | 8 | 7 | 8 | 7 to 9 | model4, model |
 | hits with a quiet input after the clear | 0 |  |  |  | 0 to 0 | model4, model |
 | attenuation at f0/2 | at least 68 dB | 75.03 dB | 74.72 dB | 75.30 dB |  | model4, model |
@@ -214,9 +216,11 @@ the sum errs high.
   of the ranges in ota_loop on the schematic, with its 0.25 pF Miller capacitor), which sets how much
   smaller alpha6 acts on a moving input. alpha4 is set against half of the middle of that lag, since
   ustab4's second section reads an input held through ph2 and sees none of it, so ustab's own peak
-  sits a little above 0 dB (+0.25 dB at tt on the model). The tone build-up reads -0.20 to +0.07 dB
-  against the equations of the circuit's own lag over the three corners (chain, extracted core).
-- The clear leaves a small ring at release (0.56 to 0.88 mV at out over the corners, release_ring_mv
-  of the ringdown bench on the extracted core in the whole run at fbf99fe), which decays at the poles' time constant.
+  sits a little above 0 dB (+0.25 dB at tt on the model). The tone build-up reads -0.74 to -0.24 dB
+  against the equations of the circuit's own lag over the three corners (chain, extracted core), most
+  of the spread from the ring that the release leaves.
+- The clear leaves a small ring at release (0.04 to 1.88 mV at out over the corners, release_ring_mv
+  of the ringdown bench on the extracted core in the whole run at 9e092b1), which decays at the poles'
+  time constant and adds to or takes from a tone's build-up in its first periods.
 - The model and the noise figure are estimates. The model leaves out the comparator's kick on out and
   the switches' charge injection.

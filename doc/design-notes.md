@@ -1288,3 +1288,113 @@ bench, reject at reltol 1e-5 (forced by OTA1's 0.25 pF Miller capacitor) and the
 the mismatch set added about 40 CPU-minutes to the run at f4c805e. Cuts not yet tried: the cascade bench
 at a looser reltol with the same fit window, reject and the agreement run at trtol 50, and a cheaper
 characterisation of the two sections over the mismatch set.
+
+## Phase margin of OTA1 in the clear
+
+While rst_n is low the clear gates short C_A from v1 to sum1 (and C_B from out to sum2), and the phases
+keep running, so each amplifier sits in unity feedback with its switched load. ota_loop had tied clr and
+clrd low in every case, and the plan counted only the feedback factors of ph1 and ph2, so this state was
+never measured. With the clear cases added (clr and clrd high in ph1 and ph2, with the comparator, 0 and
+0.5 pF on out, and the first section of ustab4 with the second on mid), OTA1 read 26.1 deg in ph2 and
+33.5 deg in ph1 at tt on the schematic (ota_loop, `signoff sim` at tt before the fix), and 24.1 and 31.7
+deg in place in the extracted core (core_loop at tt). In ph1 and ph2 C_A's divider sets a feedback factor
+of 0.33 to 0.45. The short makes it about 1, so at tt the loop crosses at 5.8 to 6.6 MHz instead of 2.4
+to 3.3 MHz, where the second stage's pole and the clear gates' resistance into sum1's capacitance take
+the phase. OTA1's 0.25 pF Miller capacitor sets its gain-bandwidth for the peak gain (section Peak gain of
+ustab4's second section), so the fix is in the clear path.
+
+The gate on v1's side of C_A's clear now reaches the middle node clear_a through an rhigh resistor, w 0.5
+um and l 1800 um (5.3 MOhm at tt, 3.1 MOhm at ff_hot and 7.7 MOhm at ss_cold, from the kit's sheet
+resistance and temperature coefficient). The zero of that path, 1/(2 pi R C_A), then lies well under the crossover, where C_A's divider
+sets the feedback factor as in ph1 and ph2, and only the low-frequency loop gain sees the short. OTA1's
+worst clear loop in ota_loop at tt read 37.0, 54.0, 64.7 and 68.6 deg with 100, 300, 800 and 2000 um of
+rhigh (scratch copies of the project, schematic). At ff_hot, where the resistor is lowest, 800 um read
+54.0 deg and 1500 um 60.9 deg. 1800 um is as much as fits in the gap between the amplifiers (30 segments
+of 60 um at 0.9 um pitch), and gives at least 62.4 deg on the schematic and 62.1 deg on the extracted core
+at ff_hot (whole run at 9e092b1). The resistor sits between clear_a, which the hold gate ties to vcm when
+the clear is open, and the v1-side gate, so in normal operation both its ends are quiet and nothing of it
+loads v1 or sum1.
+
+OTA2 keeps its plain clear. C_B's larger divider and OTA2's 1 pF Miller capacitor hold it at 60.0 deg at
+worst in the clear (core_loop at ff_hot, extracted core).
+
+## Implant slivers between the clear resistor's segments
+
+The first drawing of the clear resistor placed 30 rhigh PCells at 0.9 um pitch. Each PCell draws its own
+pSD, nSD and EXTBlock 0.18 to 0.2 um beyond its poly, so neighbours left gaps of 0.04 um, and the kit's
+deck reported 87 pSD.b and 58 EXTB.b errors (signoff run of signoff/biquad.toml). One pSD, nSD and
+EXTBlock region now covers all segments; SalBlock stays the PCells' own, since it must keep its 0.2 um
+from the contacts.
+
+## Operating points with the clear resistor
+
+core_loop's eight loop cases together found no operating point at ss_cold (source stepping failed, scratch
+runs of the extracted core with the resistor). As in the characterisation of ustab4, the first case is
+solved alone and its nodes start the others, which then converge by dynamic gmin stepping at tt, ss_cold
+and ff_hot.
+
+The cascade bench, which starts at full supply with rst_n low, lost its operating point at ss_cold in the
+whole run at 2942295: gmin stepping met a singular matrix at the second core's OTA2, source stepping
+failed, and ngspice fell back to a transient operating point, which ustab.cascade refuses. The clear holds
+every output at its amplifier's offset, so the deck now starts mid, out and both v1 at vcm with .nodeset,
+and dynamic gmin stepping converges at all three corners. `signoff sim` of the cascade bench at ss_cold
+then read f0 +0.141%, Q 47.62, a peak gain of -0.876 dB and out +1.90 mV at the first hit, against +0.144%,
+47.57, -0.879 dB and +1.74 mV recorded before the resistor.
+
+ota_loop's operating point at ss_cold still comes from ngspice's transient fallback (section OTA1 of the
+ota_loop cascade cases), now with the clear cases as well, and its run there took 2.4 CPU-minutes against
+0.69.
+
+## Release of the clear with the resistor
+
+The v1-side gate's channel charge no longer reaches sum1 when the clear opens, since the resistor keeps it
+on clear_a_v1, and the release residue changed. The ringdown bench's release ring at out read 0.20, 0.04
+and 1.88 mV at tt, ss_cold and ff_hot (whole run at 9e092b1, extracted core) against 0.64, 0.56 and 0.89
+mV at b62d445 on the same machine. At ff_hot v1 sits 0.37 mV below its offset through the clear, the
+switches' leakage (about 120 pA) across the resistor, and lands about 1.7 mV below it after the first
+ph2, where it landed about 1.7 mV above it before. That ring has the poles' frequency and decays over about
+318 cycles, so it adds to or takes from the tone's build-up: the chain's peak gain moved from +0.07, -0.03
+and -0.20 dB to -0.24, -0.25 and -0.74 dB, mostly in the first f0 periods (gain over the first period
+-0.61 and -3.64 dB at tt and ff_hot against +1.17 and -1.43 dB), and the cascade bench's gain at tt from
+-0.62 to -0.71 dB. Every row holds; the peak gain at ff_hot keeps 0.26 dB of margin. The crossings (`make
+crossings`) have not been run with the resistor.
+
+The mismatch figures moved within their rows with the resistor in the array: OTA2's offset in the core,
+whose circuit did not change, read -5.17 to 4.74 mV (three sigma) against -4.40 to 4.59 mV at 336a0b3,
+and the model's Q over the set 46.37 to 53.30 against 45.31 to 54.79. The resistor carries a mismatch draw
+of its own in every sample, so the samples are not the same draws as before; whether the draws of the
+other devices moved with it has not been checked.
+
+## CPU time of the whole run with the clear resistor
+
+Two whole `.ci/run`s, each from a clean clone with an empty HOME and the shared folder beside it, ran
+one after the other on one 8-core machine, with nothing else running but a few Python tests (1.5 CPU-
+minutes) beside the second, that of b62d445. b62d445 (with the locked limits file of today, whose only change is a row's
+description) in 42.6 minutes and 251.5 CPU-minutes, and 9e092b1 in 46.5 minutes and 256.2 CPU-minutes
+(user and system, `/usr/bin/time -v` around `.ci/run`), a ratio of 1.019 in CPU time. Both ended in
+SIGNOFF PASS for the three configurations. The run at 336a0b3, whose code differs from b62d445's by one
+commit of the plots, took 31.1 minutes and 188.0 CPU-minutes on the machine of the earlier record, so
+this machine is about 34% slower, and the run-time budget stays missed on both (signoff/pending,
+run_time). Minutes a run at 9e092b1, from the run folders (upper bounds, as in section CPU time of the
+whole run with ustab4), against b62d445's in parentheses:
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ringdown | 16.46 (17.83) | 16.13 (17.23) | 16.29 (17.92) |
+| chain | 16.62 (18.05) | 15.33 (16.61) | 15.44 (15.86) |
+| reject | 14.44 (14.65) | 13.28 (14.94) | 13.54 (13.48) |
+| cascade | 17.15 (15.28) | 14.44 (13.22) | 19.14 (14.67) |
+| comparator | 2.79 (3.55) | 2.60 (3.49) | 2.72 (3.52) |
+| ota_loop (21 loops against 9) | 0.35 (0.87) | 2.32 (1.15) | 1.06 (0.61) |
+| core_loop (new) | 0.16 | 0.16 | 0.15 |
+| trip, offset, 30 samples at tt | 1.88 (2.10), 0.42 (0.24) | | |
+| model | 0.31 (0.33), and 7.92 (8.08) for 30 samples | 0.30 (0.39) | 0.36 (0.30) |
+| model4 | 0.87 (0.64), and 16.89 (14.08) for 30 samples | 0.80 (0.70) | 0.79 (0.64) |
+| agreement | 9.77 (8.39) | | |
+| logic, logic_reset, flow (no corners) | 0.00, 0.00, 1.17 (0.01, 0.00, 1.33) | | |
+
+The faults took 1.22 (1.23) for array_shield_track, 12.90 (10.38) for comparator_on_mid, 1.66 (1.77) for
+comparator_pair_width, 0.01 (0.01) for hit_window_short and 4.91 (4.58) for miller_bypass, whose
+ota_loop now holds the clear cases. The same long run differs by up to 17% between the two whole runs
+(ringdown and chain lower, cascade higher at 9e092b1), more than anything the change adds to it, so only
+ota_loop's and core_loop's share, about 3 CPU-minutes over the corners, is the change's own.
