@@ -1368,15 +1368,15 @@ other devices moved with it has not been checked.
 ## CPU time of the whole run with the clear resistor
 
 Two whole `.ci/run`s, each from a clean clone with an empty HOME and the shared folder beside it, ran
-one after the other on one 8-core machine, with nothing else running but a few Python tests (1.5 CPU-
-minutes) beside the second, that of b62d445. b62d445 (with the locked limits file of today, whose only change is a row's
-description) in 42.6 minutes and 251.5 CPU-minutes, and 9e092b1 in 46.5 minutes and 256.2 CPU-minutes
-(user and system, `/usr/bin/time -v` around `.ci/run`), a ratio of 1.019 in CPU time. Both ended in
-SIGNOFF PASS for the three configurations. The run at 336a0b3, whose code differs from b62d445's by one
-commit of the plots, took 31.1 minutes and 188.0 CPU-minutes on the machine of the earlier record, so
-this machine is about 34% slower, and the run-time budget stays missed on both (signoff/pending,
-run_time). Minutes a run at 9e092b1, from the run folders (upper bounds, as in section CPU time of the
-whole run with ustab4), against b62d445's in parentheses:
+one after the other on one 8-core machine, 9e092b1 first, with nothing else running but a few Python
+tests (1.5 CPU-minutes) beside the second. b62d445 (with the locked limits file of today, whose only
+change is a row's description) took 42.6 minutes and 251.5 CPU-minutes, and 9e092b1 46.5 minutes and
+256.2 CPU-minutes (user and system, `/usr/bin/time -v` around `.ci/run`), a ratio of 1.019 in CPU time.
+Both ended in SIGNOFF PASS for the three configurations. The run at 336a0b3, whose code differs from
+b62d445's by one commit of the plots, took 31.1 minutes and 188.0 CPU-minutes on the machine of the
+earlier record, so this machine is about 34% slower, and the run-time budget stays missed on both
+(signoff/pending, run_time). Minutes a run at 9e092b1, from the run folders (upper bounds, as in section
+CPU time of the whole run with ustab4), against b62d445's in parentheses:
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
