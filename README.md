@@ -130,7 +130,7 @@ crossings` the short benches and the chain at the four crossings of the ranges (
 
 | Command | What it does |
 |---|---|
-| `make run` | the main job: draws and extracts the core, prints the capacitor solution (`python3 -m ustab.solver`) and runs the chain bench at tt (about 12 minutes, with the elapsed time once a minute), which prints the first hit, the peak gain and the power |
+| `make run` | the main job: draws and extracts the core, prints the capacitor solution (`python3 -m ustab.solver`) and runs the chain bench at tt (14.9 minutes from a fresh clone with an empty HOME at f48d065, with the elapsed time once a minute), which prints the first hit, the peak gain and the power |
 | `make test` | the tests: the Python tests, and beside them the layout, its extraction, and `signoff run` of signoff/biquad.toml, signoff/ustab.toml and signoff/crossing.toml, whole; `.ci/run` calls it |
 
 `make layout` draws build/gds/biquad.gds, `make extract` extracts and reduces it, `make array` types
