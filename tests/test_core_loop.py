@@ -23,7 +23,7 @@ def instances(lines):
 @pytest.fixture
 def lines():
     opened = characterise.opened_core((CASES / "characterise_core.spice").read_text())
-    return core_loop.circuit("header.spice", "netlist.spice", opened, 1.2)
+    return core_loop.circuit("header.spice", "netlist.spice", opened)
 
 
 def test_margins_of_every_case_in_order():

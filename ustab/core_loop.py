@@ -25,7 +25,7 @@ PIN_LOAD = "0.5p"
 PM = re.compile(r"^\s*pm_deg\s*=\s*(\S+)\s*$")
 
 
-def circuit(header, netlist, opened, vdd, cases=CASES):
+def circuit(header, netlist, opened, cases=CASES):
     """The loop cases, each a whole core with the bias and the comparator, without analyses."""
     lines = ["core_loop: amplifiers in place in the extracted core, in each phase and in the clear",
              f".include {header}", f".include {netlist}", opened.rstrip(),
@@ -100,12 +100,12 @@ def run(folder, header, netlist):
     folder = Path(folder)
     opened = characterise.opened_core(Path(netlist).read_text())
     vdd = characterise.supply(header)
-    lines = circuit(header, netlist, opened, vdd)
+    lines = circuit(header, netlist, opened)
 
     # The eight cases together found no operating point at ss_cold by gmin or source stepping, while
     # one case alone does; its nodes start the others.
     first = CASES[0]
-    characterise.run_ngspice(characterise.operating_point_deck(circuit(header, netlist, opened, vdd, [first]), vdd,
+    characterise.run_ngspice(characterise.operating_point_deck(circuit(header, netlist, opened, [first]), vdd,
                                                                [first]), folder, "operating_point_first")
     start = characterise.spread(characterise.node_voltages(folder / "operating_point.txt"), first, CASES)
     characterise.run_ngspice(characterise.operating_point_deck(lines, vdd, CASES, start), folder, "operating_point")
