@@ -118,7 +118,9 @@ passives and +0.27 dB at ss, 1.08 V, -40 C with bcs passives).
 The run-time budget is not met: the whole run took 46.5 minutes on 8 cores and 256.2 CPU-minutes against
 30 minutes, and signoff/pending lists it (run_time) with the CPU minutes of each bench below. On the
 same machine b62d445, before the clear's cases and resistor, took 42.6 minutes and 251.5 CPU-minutes, a
-ratio of 1.019 in CPU time.
+ratio of 1.019 in CPU time. A later whole run at 06d580e gave every figure of the tables unchanged, in
+51.7 minutes and 269.4 CPU-minutes (a ratio of 1.071), so the same code varies by about 5% from run to
+run on this machine.
 
 Recorded outside CI: `make chain4` runs the 100 mV tone through ustab4 on transistors at tt to its first
 hit (cycle 445, 14.60 uW and 44.0 CPU-minutes at 1b673f5, with OTA1 on 1 pF and alpha4 set for its whole

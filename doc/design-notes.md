@@ -1397,4 +1397,7 @@ The faults took 1.22 (1.23) for array_shield_track, 12.90 (10.38) for comparator
 comparator_pair_width, 0.01 (0.01) for hit_window_short and 4.91 (4.58) for miller_bypass, whose
 ota_loop now holds the clear cases. The same long run differs by up to 17% between the two whole runs
 (ringdown and chain lower, cascade higher at 9e092b1), more than anything the change adds to it, so only
-ota_loop's and core_loop's share, about 3 CPU-minutes over the corners, is the change's own.
+ota_loop's and core_loop's share, about 3 CPU-minutes over the corners, is the change's own. A third
+whole run, at 06d580e (two commits of code after 9e092b1 whose decks are the same), gave every figure of
+the run at 9e092b1 to the digit, in 51.7 minutes and 269.4 CPU-minutes, 5% more than the same circuits
+took at 9e092b1 and 7.1% more than b62d445.
