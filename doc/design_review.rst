@@ -294,3 +294,8 @@ Later findings
      - minor
      - The release comes a cycle later when rst_n rises in ph1, and detect can move 20 cycles.
      - Reading the datasheet.
+   * - The datasheet gave no shortest rst_n low time; a 100 ns pulse leaves part of C_A's charge and
+       false hits at ss_cold with the integrators near a rail.
+     - minor
+     - rst_n low for at least one clk period.
+     - Reading the datasheet.

@@ -30,7 +30,7 @@ layout/biquad.py (`make layout`).
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | clk | input | 200 kHz, rail to rail; clk high is ph1, clk low is ph2 |
-| rst_n | input | low clears both integrators and the hit counter at once; must stay low until vdd, iref and clk are present |
+| rst_n | input | low for at least one clk period clears both integrators and the hit counter; must stay low until vdd, iref and clk are present |
 | iref | input | 1 uA sourced into the pin (an NMOS diode with 1 pF of bypass) |
 | vcm | input | vdd/2 |
 | vin | input | signal around vcm, 100 mV peak at f0 for linear operation |
@@ -43,11 +43,12 @@ layout/biquad.py (`make layout`).
 ## Operation
 
 The clear shorts C_B and discharges C_A through 1800 um of rhigh, so that each amplifier keeps its phase
-margin in it. It is held while rst_n is low and is released on the first falling clk edge after rst_n
-has been high during a ph2 (clk low), so one cycle later when rst_n rises while clk is high. Cycles are
-counted from that release. The hit counter's reset is released through a two-stage synchroniser, so its
-window takes its first sample at the third rising clk edge after rst_n rises. A tone of 100 mV peak at
-f0 builds out up at the time constant of the poles, Q fs/(pi f0) or about 318 cycles at Q = 50, and the
+margin in it. A shorter low pulse can leave part of C_A's charge and give false hits (seen at ss_cold
+with the integrators near a rail). The clear is held while rst_n is low and is released on the first
+falling clk edge after rst_n has been high during a ph2 (clk low), so one cycle later when rst_n rises
+while clk is high. Cycles are counted from that release. The hit counter's reset is released through
+a two-stage synchroniser, so its window takes its first sample at the third rising clk edge after rst_n
+rises. A tone of 100 mV peak at f0 builds out up at the time constant of the poles, Q fs/(pi f0) or about 318 cycles at Q = 50, and the
 first hit comes 125 cycles after the tone starts (chain bench, tt, extracted core). With hits_needed at
 4, the recommended setting, detect follows 144 cycles after the tone starts on the model at every
 corner; since the hits come in clusters at out's positive peaks, it can move by a whole period of f0 (20
